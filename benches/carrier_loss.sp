@@ -1,0 +1,47 @@
+* Cumora power-good after the carrier is removed
+.include cells/cumora.spice
+.include benches/link.spice
+
+.param iload=0
+
+* LINK AND RESERVOIRS
+* the carrier runs 60 us from near the steady state, then stops
+xlink rfp rfn link amp=4.93 toff=60u
+cres vddr 0 220n
+cout vout 0 100n
+rload vout 0 {1.8/max(iload, 1n)}
+visense isense 0 {iload}
+risense isense 0 1k
+
+* REFERENCE AND TRIM CODE 16
+vrefsrc vrefs 0 {vref}
+rref vrefs vref 10k
+rt4 vout trim4 10k
+rt3 trim3 0 10k
+rt2 trim2 0 10k
+rt1 trim1 0 10k
+rt0 trim0 0 10k
+
+* MACRO
+xdut rfp rfn vddr vout vref trim4 trim3 trim2 trim1 trim0 pgood 0 cumora
+cpgin pgood 0 10f
+
+.ic v(vddr)=3.0 v(vout)=1.8
+.save v(vddr) v(vout) v(pgood) v(isense)
+.control
+set num_threads=1
+
+* At no load only the quiescent current discharges 220 nF, which takes tens of milliseconds.
+op
+let il = v(isense)
+if il > 0
+  tran 20n 1m 0 1u
+else
+  tran 20n 80m 0 20u
+end
+meas tran pg_on find v(pgood) at=59u
+meas tran vout_fall find v(vout) when v(pgood)=0.9 fall=1 td=60u
+echo "PGOOD before removal: $&pg_on V"
+echo "vout_fall = $&vout_fall"
+.endc
+.end

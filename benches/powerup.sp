@@ -1,0 +1,49 @@
+* Cumora power-up from carrier start
+.include cells/cumora.spice
+.include benches/link.spice
+
+* amp gives a 4.0 V differential input peak at tt with 2 mA (ratio bench)
+.param amp=4.93 iload=0.002
+
+* LINK AND RESERVOIRS
+xlink rfp rfn link amp={amp} ton=1u toff=1
+cres vddr 0 220n
+cout vout 0 100n
+rload vout 0 {1.8/max(iload, 1n)}
+
+* REFERENCE AND TRIM CODE 16
+vrefsrc vrefs 0 {vref}
+rref vrefs vref 10k
+rt4 vout trim4 10k
+rt3 trim3 0 10k
+rt2 trim2 0 10k
+rt1 trim1 0 10k
+rt0 trim0 0 10k
+
+* MACRO
+xdut rfp rfn vddr vout vref trim4 trim3 trim2 trim1 trim0 pgood 0 cumora
+cpgin pgood 0 10f
+
+.save v(vout) v(vddr) v(rfp) v(rfn) v(pgood)
+.control
+set num_threads=1
+tran 20n 300u 0 20n
+
+* READY TIME
+* the last sample with VOUT outside 3 % or PGOOD low, counted from the carrier start at 1 us
+let bad = (abs(v(vout) - 1.8) gt 0.054) + (v(pgood) lt 0.9)
+let tbad = time * (bad gt 0)
+let t_ready_us = (vecmax(tbad) - 1u) * 1e6
+
+* STEADY STATE
+let vin = v(rfp) - v(rfn)
+meas tran vout avg v(vout) from=280u to=300u
+meas tran vin_peak max vin from=280u to=300u
+meas tran vout_peak max v(vout)
+
+echo "vout = $&vout"
+echo "t_ready_us = $&t_ready_us"
+echo "vin_peak = $&vin_peak"
+echo "vout_peak = $&vout_peak"
+.endc
+.end

@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was written, by reviewers who had only the requirements
+and the plan. A second reading of the plan later added three cases (S1 to S3). Each finding below
+gives the failing case, its severity, the fix that the design carries, and the bench that covers it.
+Rows marked "typical only" have been simulated at the typical corner and still wait for the slow
+and fast corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - LDO at slow cold, VDDR 2.2 V, 2 mA. The source follower leaves the pass gate near 1.25 V,
+       so VOUT settles near 1.35 V.
+     - serious
+     - NMOS pull-down on the pass gate, driven from the OTA through a mirror. Pass device 1.5 to 2 mm.
+     - ldo_dc (ldo_low, ldo_low_mc); powerup
+   * - R2
+     - LDO loop at 2 mA. A 0.5 uA OTA into the follower gate puts a pole near 100 kHz against a
+       crossover of 0.4 to 4 MHz, so the loop has no phase margin.
+     - serious
+     - Load-adaptive bias from a replica of the pass device into the OTA tail and the follower.
+     - ldo_loop (ldo_stable)
+   * - R3
+     - 8 V carrier start. A wide weak-inversion shunt needs about 100 pF of compensation, which
+       a 1 uA OTA slews too slowly, so VDDR peaks at 4.2 to 4.5 V.
+     - serious
+     - Shunt sized for 15 mA at 1 V overdrive, slew boost in the OTA tail, idle gate pre-bias.
+     - clamp (clamp, stress) from a cold start; limiter_loop (limiter_stable)
+   * - R4
+     - Rectifier layout. An n+ ring on VDDR inside a floating well shorts its resistor and
+       defeats the floating body.
+     - serious
+     - Each floating well's n+ ring on its own resistor node, p+ ring on VSS around it, n-well
+       ring on VDDR between the wells and the NMOS switches.
+     - rectifier DRC and LVS (not drawn yet)
+   * - R5
+     - Every bench. BSIM returns the well-junction current to VDDR, but the vertical PNP sends
+       it into the substrate.
+     - moderate
+     - Scaled pnp_05v5 from each RF pin to its well, collector on VSS, in the top level.
+     - ratio and clamp (isub_ua)
+   * - R6
+     - Carrier removed. The bias stops before VOUT falls and PGOOD keeps its last high state.
+     - serious
+     - Weak pull toward not-good on the comparator output, overcome only by the biased comparator.
+     - carrier_loss at 0 and 2 mA (pgood_loss)
+   * - R7
+     - Mismatch near VOUT = 1.746 V. With the tap null at 1.71 V the rising trip can pass 1.746 V.
+     - moderate
+     - Tap null at VOUT = 1.6875 V (PGFB = 32/45 of VOUT).
+     - pgood_trip (pgood_rise, pgood_rise_mc)
+   * - R8
+     - Power-up at slow cold. VOUT starts late and ready takes 170 to 190 us.
+     - moderate
+     - The LDO conducts early, and VOUT rises with VDDR.
+     - powerup (ready)
+   * - R9
+     - bias_start at fast hot. A stiff 4.0 V ramp drives VDDR above the limiter threshold.
+     - moderate
+     - VDDR is ramped through 140 Ohm.
+     - bias_start (bias_startup)
+   * - R10
+     - CI run time near the 120-minute limit on two cores.
+     - moderate
+     - One ngspice process per trim search, ratio started near steady state, faults on short
+       benches, run time of each bench printed by CI.
+     - CI run summary
+   * - S1
+     - Power-up at slow cold with no load. The bias takes control near VDDR = 2.0 V, VOUT has
+       followed VDDR, and only the 1 uA divider discharges 100 nF, which takes milliseconds.
+     - serious
+     - See the LDO notes in the datasheet.
+     - powerup at no load (ready_noload, vout_peak)
+   * - S2
+     - Clamp bench started near its steady state. A late limiter start passes every row.
+     - serious
+     - The clamp bench starts with every node discharged and the trim code driven from VOUT.
+       bias_start times from VDDR crossing the core's minimum.
+     - clamp; bias_start
+   * - S3
+     - Loops broken at FB. The test source drives the OTA gate, so the pole of the megaohm
+       divider is missing from the phase margin.
+     - serious
+     - Both loops are broken at the top of their dividers (VOUT to ldodiv, VDDR to trimdiv).
+     - ldo_loop; limiter_loop
