@@ -33,6 +33,12 @@ ac dec 40 1 1e9
 let loop = -v(vout)/v(top)
 let gain = db(loop)
 let phase = 180/pi*cph(loop)
+
+* PHASE MARGIN
+* No figure is printed for a loop below 0 dB at 1 Hz (dropout), a loop with the wrong sign at
+* 1 Hz, or one that never crosses 0 dB, so the row fails instead of reading a wrapped phase.
+let turns = floor((phase[0] + 180)/360)
+let phase = phase - 360*turns
 let index = 0
 let points = length(gain)
 while index < points
@@ -41,7 +47,19 @@ while index < points
   end
   let index = index + 1
 end
-let pm = 180 + phase[index]
-echo "pm_deg = $&pm"
+if gain[0] le 0
+  echo "loop gain below 0 dB at 1 Hz"
+else
+  if abs(phase[0]) gt 90
+    echo "loop gain of the wrong sign at 1 Hz"
+  else
+    if index ge points
+      echo "loop gain never falls to 0 dB"
+    else
+      let pm = 180 - abs(phase[index])
+      echo "pm_deg = $&pm"
+    end
+  end
+end
 .endc
 .end

@@ -1,56 +1,22 @@
 .subckt trimdiv VDDR FB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VSS
 
 * UPPER STRING
-* 21 units of 116 kOhm, 1.05 uA at 3.7 V
-XRT1 VDDR t1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=36.20
-XRT2 t1 t2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=36.20
-XRT3 t2 t3 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=36.20
-XRT4 t3 t4 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=36.20
-XRT5 t4 t5 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=36.20
-XRT6 t5 t6 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=36.20
-XRT7 t6 t7 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=36.20
-XRT8 t7 t8 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=36.20
-XRT9 t8 t9 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=36.20
-XRT10 t9 t10 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=36.20
-XRT11 t10 t11 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=36.20
-XRT12 t11 t12 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=36.20
-XRT13 t12 t13 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=36.20
-XRT14 t13 t14 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=36.20
-XRT15 t14 t15 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=36.20
-XRT16 t15 t16 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=36.20
-XRT17 t16 t17 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=36.20
-XRT18 t17 t18 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=36.20
-XRT19 t18 t19 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=36.20
-XRT20 t19 t20 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=36.20
-XRT21 t20 FB VSS sky130_fd_pr__res_xhigh_po w=0.69 l=36.20
+* 2.40 MOhm, 1.05 uA at 3.7 V. One long instance per string keeps the slow xhigh_po model to seven
+* devices, and its mismatch equals that of the same length in units.
+XRT VDDR FB VSS sky130_fd_pr__res_xhigh_po w=0.69 l=760.12
 
 * FIXED LOWER STRING
-* 9 units, 7/3 of it above FB sets 4.0 V with every segment shorted
-XRB1 FB b1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=35.57
-XRB2 b1 b2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=35.57
-XRB3 b2 b3 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=35.57
-XRB4 b3 b4 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=35.57
-XRB5 b4 b5 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=35.57
-XRB6 b5 b6 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=35.57
-XRB7 b6 b7 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=35.57
-XRB8 b7 b8 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=35.57
-XRB9 b8 s4 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=35.57
+* 1.01 MOhm, 7/3 of it above FB sets 4.0 V with every segment shorted
+XRB FB s4 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=320.10
 
 * TRIM SEGMENTS
-* LSB unit 8.9 kOhm. Bits 3 and 4 use 4-unit resistors, with the head resistance taken out of the length.
-XR4A s4 s4a VSS sky130_fd_pr__res_xhigh_po w=0.69 l=11.21
-XR4B s4a s4b VSS sky130_fd_pr__res_xhigh_po w=0.69 l=11.21
-XR4C s4b s4c VSS sky130_fd_pr__res_xhigh_po w=0.69 l=11.21
-XR4D s4c s3 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=11.21
-XR3A s3 s3a VSS sky130_fd_pr__res_xhigh_po w=0.69 l=11.21
-XR3B s3a s2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=11.21
-XR2A s2 s2a VSS sky130_fd_pr__res_xhigh_po w=0.69 l=2.82
-XR2B s2a s2b VSS sky130_fd_pr__res_xhigh_po w=0.69 l=2.82
-XR2C s2b s2c VSS sky130_fd_pr__res_xhigh_po w=0.69 l=2.82
-XR2D s2c s1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=2.82
-XR1A s1 s1a VSS sky130_fd_pr__res_xhigh_po w=0.69 l=2.82
-XR1B s1a s0 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=2.82
-XR0A s0 VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=2.82
+* LSB 8.83 kOhm. The heads and the length offset of this model cancel, so each length is the
+* LSB length times the bit weight.
+XR4 s4 s3 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=44.81
+XR3 s3 s2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=22.41
+XR2 s2 s1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=11.20
+XR1 s1 s0 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=5.60
+XR0 s0 VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=2.82
 
 * SEGMENT SWITCHES
 * Each on-resistance is under 5 % of its segment at a 1.8 V gate

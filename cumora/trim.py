@@ -11,8 +11,9 @@ BITS = 5
 NOMINAL = 16
 TEMPERATURES = (-20, 27, 85)
 
-# ngspice goes on after a singular-matrix warning and recovers by gmin stepping, so only these count
-ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|"
+# The xhigh_po model overflows in some Newton steps ('out of range for ^'), and ngspice recovers by gmin
+# stepping, so only these count. A false state that it may still reach is caught by the checks in run().
+ERROR = re.compile(r"(?i)^\s*(error|fatal)\b(?!.*out of range for \^)|simulation\(s\) aborted|timestep too small|unable to open|"
                    r"too (few|many) parameters for subcircuit|undefined parameter|no such command|is not a valid")
 
 CIRCUIT = """* Limiter trim at 100 uA of shunt current
@@ -21,12 +22,12 @@ CIRCUIT = """* Limiter trim at 100 uA of shunt current
 
 * FORCED SUPPLY
 * VDDR is held while the forced current is set, then released in small steps, each started from the last.
-* An operating point taken with VDDR fed only by the current finds false states in the xhigh_po resistors.
-* Their plain Newton steps overflow far from the solution, so every point starts with gmin stepping (noopiter).
+* The hold conductance falls from 1 kS to 1 fS as release goes from 1 to 0. An operating point taken with
+* VDDR fed only by the current, or a step as large as an ngspice switch makes, finds false states in the
+* xhigh_po resistors.
 vhold hold 0 {hold}
-shold hold vddr release 0 holding
+bhold hold vddr i = v(hold, vddr)*1k*exp(-41.45*(1 - v(release)))
 vrelease release 0 1
-.model holding sw vt=0.5 vh=-0.5 ron=1m roff=1e15
 ifeed 0 vddr 0
 
 * REFERENCE AND CODE
@@ -45,7 +46,6 @@ vipg ipg 0 0.7
 
 .control
 set num_threads=1
-option noopiter
 {search}
 .endc
 .end
@@ -61,8 +61,10 @@ def measure(tag, temperature):
         "alter ifeed dc = 0", "op",
         "let own = -i(vhold)", 'set own = "$&own"',
         f"let force = $own + {SHUNT:g}", "alter ifeed dc = $&force",
-        "dc vrelease 1 -0.1 -0.05",
-        "let threshold = v(vddr)[length(v(vddr)) - 1]", 'set threshold = "$&threshold"',
+        "dc vrelease 1 0 -0.025",
+        "let threshold = v(vddr)[length(v(vddr)) - 1]",
+        f"if threshold < {HOLD}", "dc vrelease 1 0 -0.002", "let threshold = v(vddr)[length(v(vddr)) - 1]", "end",
+        'set threshold = "$&threshold"',
         f'echo "trimpoint {tag} $code {temperature} $own $threshold"',
     ]
     return "\n".join(lines)
