@@ -38,6 +38,10 @@ xtrim top limfb trim4 trim3 trim2 trim1 trim0 0 trimdiv
 xlim vddr limfb vref ilim 0 limiter
 xbias vddr ilim ildo ifol ipg 0 bias
 
+* The xhigh_po divider has a false operating point with its tap near -2 kV in some cases, so the
+* operating point starts from the tap near its real level.
+.nodeset v(limfb)=1.07
+
 * BIAS LOADS
 * Diode-connected NMOS, as each consumer sinks its current
 xldo ildo ildo 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

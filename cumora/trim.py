@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 TARGET = 3.7  # V at 100 uA of shunt current, 27 C
+VREF = 1.2
 HOLD = 3.0  # V, below every threshold, where the blocks' own draw is taken
 SHUNT = 100e-6
 BITS = 5
@@ -31,13 +32,17 @@ vrelease release 0 1
 ifeed 0 vddr 0
 
 * REFERENCE AND CODE
-vref vref 0 1.2
+vref vref 0 {vref}
 {trims}
 
 * BLOCKS
 xtrim vddr fb trim4 trim3 trim2 trim1 trim0 0 trimdiv
 xlim vddr fb vref ilim 0 limiter
 xbias vddr ilim ildo ifol ipg 0 bias
+
+* The xhigh_po model has a false operating point with FB near -2 kV in some samples at -20 C,
+* so every operating point starts from FB near its real level.
+.nodeset v(fb)={hold_tap}
 
 * BIAS OUTPUTS OF OTHER BLOCKS
 vildo ildo 0 0.7
@@ -108,7 +113,7 @@ def run(folder, header, netlist):
             fail(f"the {name} '{path}' does not exist; set SIGNOFF_{name.upper()}")
     trims = "\n".join(f"vtrim{bit} trim{bit} 0 0" for bit in reversed(range(BITS)))
     deck = folder / "trim.sp"
-    deck.write_text(CIRCUIT.format(header=header, netlist=netlist, hold=HOLD, trims=trims, search=search()))
+    deck.write_text(CIRCUIT.format(header=header, netlist=netlist, hold=HOLD, vref=VREF, hold_tap=HOLD * VREF / TARGET, trims=trims, search=search()))
 
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr

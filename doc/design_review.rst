@@ -20,14 +20,17 @@ and fast corners.
      - LDO at slow cold, VDDR 2.2 V, 2 mA. The source follower leaves the pass gate near 1.25 V,
        so VOUT settles near 1.35 V.
      - serious
-     - NMOS pull-down on the pass gate, driven from the OTA through a mirror. Pass device 1.5 to 2 mm.
+     - NMOS pull-down on the pass gate, driven from the OTA through a degenerated detector and a
+       10:1 mirror, plus an NMOS level shift before the follower. Pass device 1.8 mm.
      - ldo_dc (ldo_low, ldo_low_mc); powerup
    * - R2
      - LDO loop at 2 mA. A 0.5 uA OTA into the follower gate puts a pole near 100 kHz against a
        crossover of 0.4 to 4 MHz, so the loop has no phase margin.
      - serious
-     - Load-adaptive bias from a replica of the pass device into the OTA tail and the follower.
-     - ldo_loop (ldo_stable)
+     - The OTA's gain is set by a resistor (about 40) with its output pole above 3 MHz, and a
+       1:800 replica of the pass device adds to the follower current, nothing at no load. An
+       adaptive OTA tail was tried and dropped (see the design failure notes).
+     - ldo_loop (ldo_stable, and ldo_stable_light at 20 and 200 uA)
    * - R3
      - 8 V carrier start. A wide weak-inversion shunt needs about 100 pF of compensation, which
        a 1 uA OTA slews too slowly, so VDDR peaks at 4.2 to 4.5 V.
@@ -55,13 +58,16 @@ and fast corners.
    * - R7
      - Mismatch near VOUT = 1.746 V. With the tap null at 1.71 V the rising trip can pass 1.746 V.
      - moderate
-     - Tap null at VOUT = 1.6875 V (PGFB = 32/45 of VOUT).
-     - pgood_trip (pgood_rise, pgood_rise_mc)
+     - Tap null at VOUT = 1.70 V (PGFB = 36/51 of VOUT), about 30 mV of hysteresis. The plan's
+       1.6875 V left the fall after carrier loss below 1.665 V, and the measured spread of the
+       rising trip (6 mV sigma) leaves room for the higher null.
+     - pgood_trip (pgood_rise, pgood_rise_mc); carrier_loss (pgood_loss)
    * - R8
      - Power-up at slow cold. VOUT starts late and ready takes 170 to 190 us.
      - moderate
-     - The LDO conducts early, and VOUT rises with VDDR.
-     - powerup (ready)
+     - Superseded by S1. The pass device is held off while the bias is off and VOUT ramps under a
+       30 us soft start once the OTA runs, which still leaves VOUT ready well within 200 us.
+     - powerup (ready, ready_noload, vout_peak)
    * - R9
      - bias_start at fast hot. A stiff 4.0 V ramp drives VDDR above the limiter threshold.
      - moderate
@@ -77,13 +83,14 @@ and fast corners.
      - Power-up at slow cold with no load. The bias takes control near VDDR = 2.0 V, VOUT has
        followed VDDR, and only the 1 uA divider discharges 100 nF, which takes milliseconds.
      - serious
-     - See the LDO notes in the datasheet.
-     - powerup at no load (ready_noload, vout_peak)
+     - The pass device is held off until the OTA is biased, and VREF reaches the OTA through a
+       4 MOhm, 7 pF soft start, so VOUT rises at a limited rate and does not overshoot.
+     - powerup at no load and 2 mA, typical and 8 V carrier (ready_noload, vout_peak)
    * - S2
      - Clamp bench started near its steady state. A late limiter start passes every row.
      - serious
      - The clamp bench starts with every node discharged and the trim code driven from VOUT.
-       bias_start times from VDDR crossing the core's minimum.
+       bias_start times from VDDR crossing 2.0 V, the core's minimum at the slow cold corner.
      - clamp; bias_start
    * - S3
      - Loops broken at FB. The test source drives the OTA gate, so the pole of the megaohm

@@ -30,23 +30,85 @@ LDO
 Dropout pull-down sourced from VOUT
   The first pull-down took its current from VOUT and closed a positive loop (VOUT, pull-down, pass
   gate, VOUT) that a break above the divider cannot see. The loop gain changed sign at 2.2 V.
-  A detector on the OTA output with its own small current source now drives the pull-down.
+  A detector on the OTA output with its own current source now drives the pull-down.
 
 Adaptive OTA tail from a pass replica
   Extra tail current moved the OTA output, because a five-transistor OTA balances one mirror
   |Vgs| below VDDR and that |Vgs| grows with the tail current. The pass gate then moved, and the
-  path through the replica had a loop gain above 1 even at a ratio of 1:1800. Feeding the replica
-  current into both mirror legs instead starved one leg through channel-length modulation. Both
-  were removed from the first cut.
+  path through the replica had a loop gain near 1 even at a ratio of 1:1800. Feeding the replica
+  current into both mirror legs starved one leg through channel-length modulation, and scaling the
+  tail and the follower by the same ratio still left +0.95 of inner loop gain, because the replica
+  diode on the pass gate cut the follower's gain to 0.31. The OTA now runs from a fixed 2 uA tail.
+
+Lag compensation at the OTA output
+  A series RC (1.8 MOhm, 1.8 pF) from the OTA output to VSS kept the DC gain and met the margin
+  at no load and 2 mA, but the crossover moves with the pass device's gm. At 20 uA it fell between
+  the lag pole and zero, and the margin was -42 degrees at 2.2 V. The OTA's gain is now set by a
+  2.8 MOhm resistor from its output to the mirror diode (gain about 40, output pole above 3 MHz),
+  and the follower current tracks the load through a 1:800 replica.
+
+Dropout pull-down at light load
+  With the follower driven straight from the OTA, the OTA output sat inside the detector's range at
+  every load at 2.2 V, so the pull-down drove a pass gate with almost no conductance and the loop
+  oscillated at light load. An NMOS level shift before the follower lets the follower cover the
+  whole range at typical, and the pull-down acts only at the slow corner with full load.
+
+Level shift with its body on VSS
+  Near 4 V the body effect pushed the OTA output needed by the level shift out of the mirror's
+  range, and VOUT rose to 2.13 V at no load. The level-shift NMOS has its body tied to its source
+  in its own p-well.
+
+Undegenerated detector
+  The detector's exponential gain raised the crossover at ss, -20 C, 2.2 V and 2 mA, and the margin
+  fell to 31 degrees. A 200 kOhm source resistor on the detector gives 66 degrees.
+
+Output high across mismatch at ff
+  At 85 C the highest of 30 samples reached 1.8553 V, from a systematic offset with the OTA
+  output above the mirror node at no load. A wider mirror and level shift moved the balance point
+  and cut the spread.
+
+Soft-start release pulled up through a PMOS chain
+  Two long PMOS in series drew about 1 uA at 4 V, more than the 0.1 uA device that should release
+  the soft start, so VOUT stayed at 0 V. The release node is now coupled to VDDR through 0.2 pF
+  and has no DC pull-up.
 
 Short-channel OTA
-  An OTA at L = 0.5 um for a higher output pole gave enough offset from drain-induced barrier
-  lowering to pull VOUT to 1.715 V. The OTA is at L = 1 and 2 um.
+  An OTA at L = 0.5 um gave enough offset from drain-induced barrier lowering to pull VOUT to
+  1.715 V. The OTA is at L = 1 and 2 um.
 
-Bias start-up pull-up
+Bias
+----
+
+Start-up pull-up
   A single long PMOS as the start-up pull-up passed microamps at 4 V, and diode stacks did not
   start the core at 1.6 V. One diode and ten long devices in series, with a ramp capacitor on the
   start-up node, start it over the whole range.
+
+Power-good
+----------
+
+PGOOD glitch at power-up
+  The first output stage pulled toward not-good with an NMOS gated by VOUT. While VDDR rose, the
+  output mirror's leakage lifted the output node before VOUT could turn that NMOS on, and PGOOD
+  went high at VOUT near 0.9 V. The output node is now high for not-good, with an always-on PMOS
+  pull-up from VDDR and a bias-mirrored pull-down.
+
+Late fall after carrier loss
+  At 2 mA, VOUT falls at about 4.7 mV/us once the LDO drops out, and PGOOD fell only at
+  VOUT = 1.651 V. The latch's decision device had a 128 um2 gate on a node driven by 0.25 uA,
+  about 4 us of delay. A short decision device, a 1 uA tail and the tap null moved from 1.6875 to
+  1.70 V (PGFB = 36/51 of VOUT) put the fall above 1.665 V. The rising trip over 30 samples stays
+  well below 1.746 V, because the measured spread is 6 mV (sigma).
+
+Trim divider and trim procedure
+-------------------------------
+
+Slow and false operating points in res_xhigh_po
+  The res_xhigh_po body is a voltage-dependent expression that overflows in Newton steps far from
+  the solution. With 43 unit resistors a trim search took 95 to 300 s a sample, and 5 of 30
+  samples landed in a false state (FB near 1400 V). Each string is now one long instance, which
+  has the same mismatch as its units and brings a nominal search from 75 s to 18 s. The procedure
+  takes each operating point with VDDR held, then releases it smoothly into the forced current.
 
 Testbenches
 -----------
@@ -54,6 +116,21 @@ Testbenches
 Loop-break inductor too small
   A 1e6 H break inductor was comparable with the 1.8 MOhm divider at low frequency. The benches use
   1e12 H above the LDO divider and 1e9 H above the trim divider.
+
+Comparison read as redirection
+  ``let high = v(pgood) > 0.9`` in a control script wrote a file named ``0.9`` and gave a wrong
+  vector, because ngspice takes ``>`` as output redirection. The benches use ``gt``.
+
+Hard switch in the trim fixture
+  An ngspice switch with a negative hysteresis did not interpolate between its resistances, so the
+  release of the held VDDR jumped and landed in false states. The trim deck releases VDDR through a
+  smooth conductance and retries once with a finer sweep.
+
+Wrapped phase read as margin
+  At ss and -20 C the LDO loop at 2.2 V and 2 mA never reached 0 dB (dropout) and the no-load loop
+  wrapped its phase, yet the bench printed 180 and 211 degrees, which met the row. The loop benches
+  now print no margin for a loop under 0 dB at 1 Hz, of the wrong sign, or without a crossing, and
+  take the margin as 180 minus the magnitude of the phase at the crossing.
 
 Operating point lost in a saved-vector deck
   The carrier-loss bench read a node after ``op`` that its ``.save`` list did not hold, so the run
