@@ -26,7 +26,8 @@ rt0 trim0 0 10k
 xdut rfp rfn vddr vout vref trim4 trim3 trim2 trim1 trim0 pgood 0 cumora
 cpgin pgood 0 10f
 
-.ic v(vddr)=3.0 v(vout)=1.8
+* The limiter tap is set too, because the xhigh_po divider can overflow in Newton steps that start far from it.
+.ic v(vddr)=3.0 v(vout)=1.8 v(xdut.limfb)=0.97
 .save v(vddr) v(vout) v(pgood) v(isense)
 .control
 set num_threads=1

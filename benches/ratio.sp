@@ -23,8 +23,9 @@ rt0 trim0 0 10k
 xdut rfp rfn vddr vout vref trim4 trim3 trim2 trim1 trim0 pgood 0 cumora
 cpgin pgood 0 10f
 
-* Start near the steady state, because VDDR settles with a time constant near 63 us.
-.ic v(vddr)=2.95 v(vout)=1.8
+* Start near the steady state, because VDDR settles with a time constant near 63 us. The limiter tap
+* is set too, because the xhigh_po divider can overflow in Newton steps that start far from it.
+.ic v(vddr)=2.95 v(vout)=1.8 v(xdut.limfb)=0.96
 
 .save v(vout) v(vddr) v(rfp) v(rfn) @q.xdut.xqp.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] @q.xdut.xqn.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
 .control
