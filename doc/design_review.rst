@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was written, by reviewers who had only the requirements
+The plan was reviewed against the requirements before any circuit was written, by readers who had only the requirements
 and the plan. A second reading of the plan later added three cases (S1 to S3). Each finding below
 gives the failing case, its severity, the fix that the design carries, and the bench that covers it.
-Rows marked "typical only" have been simulated at the typical corner and still wait for the slow
-and fast corners.
+Every bench named here runs in ``signoff run signoff/cumora.toml`` at tt, ss_cold and ff_hot on
+the schematic netlists, and each of those rows is met there. R4 waits for the rectifier layout.
 
 .. list-table::
    :header-rows: 1
