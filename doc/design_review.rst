@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before any circuit was written, by readers who had only the requirements
+The plan was reviewed before any circuit was written, by readers who had only the requirements
 and the plan. A second reading of the plan later added three cases (S1 to S3). Each finding below
 gives the failing case, its severity, the fix that the design carries, and the bench that covers it.
 Every bench named here runs in ``signoff run signoff/cumora.toml`` at tt, ss_cold and ff_hot on
