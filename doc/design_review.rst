@@ -60,7 +60,7 @@ the schematic netlists, and each of those rows is met there. R4 waits for the re
      - moderate
      - Tap null at VOUT = 1.70 V (PGFB = 36/51 of VOUT), about 30 mV of hysteresis. The plan's
        1.6875 V left the fall after carrier loss below 1.665 V, and the measured spread of the
-       rising trip (6 mV sigma) leaves room for the higher null.
+       rising trip (5 mV sigma over 30 samples in pgood_trip) leaves room for the higher null.
      - pgood_trip (pgood_rise, pgood_rise_mc); carrier_loss (pgood_loss)
    * - R8
      - Power-up at slow cold. VOUT starts late and ready takes 170 to 190 us.

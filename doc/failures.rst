@@ -1,7 +1,10 @@
 Design failures
 ===============
 
-Each entry is a first attempt that did not work, why, and what the design does instead.
+Each entry is a first attempt that did not work, why, and what the design does instead. Figures
+were taken at the typical corner on the circuit of the time, unless a corner is named, from the
+bench named in the entry or otherwise from block-level ngspice decks that are not kept in the
+repository.
 
 Rectifier and limiter
 ---------------------
@@ -98,7 +101,7 @@ Late fall after carrier loss
   VOUT = 1.651 V. The latch's decision device had a 128 um2 gate on a node driven by 0.25 uA,
   about 4 us of delay. A short decision device, a 1 uA tail and the tap null moved from 1.6875 to
   1.70 V (PGFB = 36/51 of VOUT) put the fall above 1.665 V. The rising trip over 30 samples stays
-  well below 1.746 V, because the measured spread is 6 mV (sigma).
+  well below 1.746 V, because its spread is about 5 mV (sigma, pgood_trip over 30 samples).
 
 Trim divider and trim procedure
 -------------------------------
@@ -109,6 +112,10 @@ Slow and false operating points in res_xhigh_po
   samples landed in a false state (FB near 1400 V). Each string is now one long instance, which
   has the same mismatch as its units and brings a nominal search from 75 s to 18 s. The procedure
   takes each operating point with VDDR held, then releases it smoothly into the forced current.
+  Two of 30 samples still found a state with FB near -2 kV at -20 C, and the ratio bench at ss
+  and -20 C stopped on an overflow in the same model. Every operating point that starts from a
+  high VDDR now starts with the divider tap near its real level (``.nodeset`` in the trim deck and
+  the limiter loop, ``.ic`` in the ratio and carrier-loss benches).
 
 Testbenches
 -----------
