@@ -13,18 +13,8 @@ rload vout 0 {1.8/max(iload, 1n)}
 visense isense 0 {iload}
 risense isense 0 1k
 
-* REFERENCE AND TRIM CODE 16
-vrefsrc vrefs 0 {vref}
-rref vrefs vref 10k
-rt4 vout trim4 10k
-rt3 trim3 0 10k
-rt2 trim2 0 10k
-rt1 trim1 0 10k
-rt0 trim0 0 10k
-
-* MACRO
-xdut rfp rfn vddr vout vref trim4 trim3 trim2 trim1 trim0 pgood 0 cumora
-cpgin pgood 0 10f
+* REFERENCE, TRIM CODE 16 AND MACRO
+.include benches/macro.spice
 
 * The limiter tap is set too, because the xhigh_po divider can overflow in Newton steps that start far from it.
 .ic v(vddr)=3.0 v(vout)=1.8 v(xdut.limfb)=0.97

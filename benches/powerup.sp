@@ -11,18 +11,8 @@ cres vddr 0 220n
 cout vout 0 100n
 rload vout 0 {1.8/max(iload, 1n)}
 
-* REFERENCE AND TRIM CODE 16
-vrefsrc vrefs 0 {vref}
-rref vrefs vref 10k
-rt4 vout trim4 10k
-rt3 trim3 0 10k
-rt2 trim2 0 10k
-rt1 trim1 0 10k
-rt0 trim0 0 10k
-
-* MACRO
-xdut rfp rfn vddr vout vref trim4 trim3 trim2 trim1 trim0 pgood 0 cumora
-cpgin pgood 0 10f
+* REFERENCE, TRIM CODE 16 AND MACRO
+.include benches/macro.spice
 
 .save v(vout) v(vddr) v(rfp) v(rfn) v(pgood)
 .control
