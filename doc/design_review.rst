@@ -6,6 +6,8 @@ and the plan. A second reading of the plan later added three cases (S1 to S3). E
 gives the failing case, its severity, the fix that the design carries, and the bench that covers it.
 Every bench named here runs in ``signoff run signoff/cumora.toml`` at tt, ss_cold and ff_hot on
 the schematic netlists, and each of those rows is met there. R4 waits for the rectifier layout.
+Numbers in the failing cases are the reviewers' hand estimates, not simulations. The simulated
+figures are in the README's results table.
 
 .. list-table::
    :header-rows: 1

@@ -117,6 +117,15 @@ Slow and false operating points in res_xhigh_po
   high VDDR now starts with the divider tap near its real level (``.nodeset`` in the trim deck and
   the limiter loop, ``.ic`` in the ratio and carrier-loss benches).
 
+Top level
+---------
+
+Substrate PNP not scaled
+  The vertical PNP estimates were first written with ``mult=75``. The kit's pnp_05v5 subcircuit
+  uses that parameter only in its mismatch terms, so each well had one 11.56 um2 device and the
+  substrate current read about 75 times low. The instances use ``m=75``, which scales the device,
+  and ``@q...[ic]`` reports the scaled current.
+
 Testbenches
 -----------
 
