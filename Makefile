@@ -1,8 +1,10 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup typical test pytest signoff lock clean
+.PHONY: setup typical test pytest layout signoff crossings lock clean
 
 # SET-UP
 setup:
@@ -12,8 +14,21 @@ setup:
 typical: setup
 	$(SIGNOFF) sim signoff/cumora.toml powerup --corner tt
 
+# LAYOUT
+layout: $(LAYOUTS) build/netlist/trimdiv.spice
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	$(KLAYOUT_PYTHON) $<
+
+# EXTRACTED NETLISTS
+build/netlist/trimdiv.spice: build/gds/trimdiv.gds cumora/extracted.py
+	@mkdir -p build/netlist
+	$(SIGNOFF) extract signoff/trimdiv.toml trimdiv
+	$(PYTHON) -m cumora.extracted build/extracted/trimdiv.spice > $@
+
 # TESTS AND SIGN-OFF
-test: setup pytest signoff
+test: setup pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -23,6 +38,10 @@ signoff:
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# CROSSINGS, OUTSIDE CI
+crossings: setup layout
+	$(PYTHON) -m cumora.crossings
 
 lock:
 	$(SIGNOFF) lock

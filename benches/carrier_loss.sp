@@ -30,6 +30,7 @@ if il > 0
 else
   tran 20n 80m 0 20u
 end
+* PGOOD just before the carrier stops, and v(vout) where v(pgood) first falls through 0.9 V after it
 meas tran pg_on find v(pgood) at=59u
 meas tran vout_fall find v(vout) when v(pgood)=0.9 fall=1 td=60u
 echo "PGOOD before removal: $&pg_on V"

@@ -19,6 +19,8 @@ cout vout 0 100n
 set num_threads=1
 set filetype=binary
 tran 20n 250u uic
+* highest v(vddr) over the whole run from the cold start, and the two PNP collector currents averaged
+* over the last 20 us
 meas tran vddr_max max v(vddr)
 let isub = @q.xdut.xqp.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xdut.xqn.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
 meas tran isub_avg avg isub from=230u to=250u

@@ -33,6 +33,7 @@ dc vdd 2.2 4.0 0.05
 let low2 = vecmin(v(vout))
 let high2 = vecmax(v(vout))
 
+* WORST OF THE TWO SWEEPS
 let vlow = dc1.low0
 if low2 < vlow
   let vlow = low2

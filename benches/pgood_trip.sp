@@ -31,6 +31,7 @@ xinp sink pgood vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58
 .control
 set num_threads=1
 tran 1u 4.5m 0 1u
+* v(vout) where v(pgood) first rises through 0.9 V on the upward ramp
 meas tran vrise find v(vout) when v(pgood)=0.9 rise=1
 
 * The falling trip is only reported, so it is taken without a measure, which would print it as a figure.

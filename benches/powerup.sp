@@ -25,15 +25,18 @@ let bad = (abs(v(vout) - 1.8) gt 0.054) + (v(pgood) lt 0.9)
 let tbad = time * (bad gt 0)
 let t_ready_us = (vecmax(tbad) - 1u) * 1e6
 
-* STEADY STATE
+* STEADY STATE AND PEAK
+* vout is the average of v(vout) and vin_peak the largest of v(rfp) - v(rfn), both over the last 20 us.
+* vout_peak is the largest v(vout) over the whole run, overshoot at power-up included. No result is
+* named after a node, because such a result takes the place of the node's waveform on later lines.
 let vin = v(rfp) - v(rfn)
-meas tran vout avg v(vout) from=280u to=300u
+meas tran vout_avg avg v(vout) from=280u to=300u
 meas tran vin_peak max vin from=280u to=300u
-meas tran vout_peak max v(vout)
+meas tran vout_max max v(vout) from=0 to=300u
 
-echo "vout = $&vout"
+echo "vout = $&vout_avg"
 echo "t_ready_us = $&t_ready_us"
 echo "vin_peak = $&vin_peak"
-echo "vout_peak = $&vout_peak"
+echo "vout_peak = $&vout_max"
 .endc
 .end

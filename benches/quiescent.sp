@@ -19,6 +19,7 @@ cout vout 0 100n
 .control
 set num_threads=1
 tran 100n 400u 0 1u
+* supply current averaged over the last 100 us, once the soft start and the limiter have settled
 meas tran isup avg i(vsup) from=300u to=400u
 let iq_ua = -isup * 1e6
 echo "iq_ua = $&iq_ua"

@@ -43,11 +43,11 @@ while run < 4
 end
 
 * FIGURES
-meas tran vddr_run avg v(vddr) from=130u to=150u
-let vddr = vddr_run
+* VDDR averaged and the differential input peak taken over the last 20 us of the last run
+meas tran vddr_avg avg v(vddr) from=130u to=150u
 let isub = @q.xdut.xqp.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xdut.xqn.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
 meas tran isub_avg avg isub from=130u to=150u
-let ratio = vddr / vin_peak
+let ratio = vddr_avg / vin_peak
 let isub_ua = abs(isub_avg) * 1e6
 echo "amplitude $&amp"
 * no ratio is printed for a peak outside 4.0 V +/- 1 %, so the row fails
@@ -57,7 +57,7 @@ else
   echo "amplitude search ended with the peak at $&vin_peak V"
 end
 echo "vin_peak = $&vin_peak"
-echo "vddr = $&vddr"
+echo "vddr = $&vddr_avg"
 echo "isub_ua = $&isub_ua"
 .endc
 .end

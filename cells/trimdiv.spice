@@ -1,22 +1,22 @@
 .subckt trimdiv VDDR FB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VSS
 
 * UPPER STRING
-* 2.40 MOhm, 1.05 uA at 3.7 V. One long instance per string keeps the slow xhigh_po model to seven
-* devices, and its mismatch equals that of the same length in units.
-XRT VDDR FB VSS sky130_fd_pr__res_xhigh_po w=0.69 l=760.12
+* 2.40 MOhm, 29 units of 26.21 um, 1.05 uA at 3.7 V. One instance per string keeps the slow xhigh_po
+* model to seven devices, and its mismatch equals that of the same length in units.
+XRT VDDR FB VSS sky130_fd_pr__res_xhigh_po w=0.69 l=760.09
 
 * FIXED LOWER STRING
-* 1.01 MOhm, 7/3 of it above FB sets 4.0 V with every segment shorted
-XRB FB s4 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=320.10
+* 12 units of 26.21 um, so that code 31 sets 4.09 V
+XRB FB s4 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=314.52
 
 * TRIM SEGMENTS
-* LSB 8.83 kOhm. The heads and the length offset of this model cancel, so each length is the
-* LSB length times the bit weight.
-XR4 s4 s3 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=44.81
-XR3 s3 s2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=22.41
-XR2 s2 s1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=11.20
-XR1 s1 s0 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=5.60
-XR0 s0 VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=2.82
+* LSB 10.5 kOhm, code 0 at 3.38 V and code 16 at 3.70 V. The heads and the length offset of this
+* model cancel, so each length is the LSB length times the bit weight.
+XR4 s4 s3 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=53.38
+XR3 s3 s2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=26.69
+XR2 s2 s1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=13.34
+XR1 s1 s0 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=6.672
+XR0 s0 VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=3.336
 
 * SEGMENT SWITCHES
 * Each on-resistance is under 5 % of its segment at a 1.8 V gate

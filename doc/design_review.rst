@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was written, by readers who had only the requirements
-and the plan. A second reading of the plan later added three cases (S1 to S3). Each finding below
+and the plan. A second reading of the plan later added three cases (S1 to S3), and the review of
+the first landing added three more (L1 to L3). Each finding below
 gives the failing case, its severity, the fix that the design carries, and the bench that covers it.
 Every bench named here runs in ``signoff run signoff/cumora.toml`` at tt, ss_cold and ff_hot on
 the schematic netlists, and each of those rows is met there. R4 waits for the rectifier layout.
@@ -100,3 +101,27 @@ figures are in the README's results table.
      - serious
      - Both loops are broken at the top of their dividers (VOUT to ldodiv, VDDR to trimdiv).
      - ldo_loop; limiter_loop
+   * - L1
+     - powerup's vout_peak was the average of VOUT. ``meas tran vout avg v(vout)`` created a vector
+       named vout that took the place of the node's waveform, so the next line, the peak, read the
+       average (1.7808 V for both at tt with 2 mA, 1.8054 V at ss_cold with no load).
+     - serious
+     - The results are named vout_avg and vout_max, and the peak is taken on the waveform over the
+       whole run. Every deck in benches/ was read for a result named after a node, and ratio's
+       ``vddr`` became vddr_avg.
+     - powerup (vout_peak)
+   * - L2
+     - The trim range missed the specification's 300 mV on the low side. The tap met VREF at
+       3.444 V with code 0 and 4.052 V with code 31, so the range was -256 mV and +352 mV about
+       3.7 V.
+     - serious
+     - The fixed lower string is 12 units and the upper string 29 units of 26.21 um, and the LSB is
+       3.336 um (10.5 kOhm). Code 0 gives 3.381 V, code 16 3.698 V and code 31 4.09 V.
+     - span (trimdiv configuration); trim rows
+   * - L3
+     - A figure must be the quantity that its name and the README say.
+     - moderate
+     - Where a bench computes a figure from another (a peak, a time from a crossing, a worst of
+       several runs), a comment beside the measure names the waveform and the window. Every deck
+       in benches/ was read for this.
+     - every bench

@@ -106,6 +106,12 @@ Late fall after carrier loss
 Trim divider and trim procedure
 -------------------------------
 
+Trim range short on the low side
+  The first divider set its fixed string for 4.0 V at code 31 and its LSB for mid-code at 3.7 V,
+  so code 0 sat at 3.444 V, 256 mV below 3.7 V against the specification's 300 mV. The span bench
+  now measures both ends. The strings are 29 and 12 equal units and the LSB grew from 8.8 to
+  10.5 kOhm, which puts code 0 at 3.381 V and code 31 at 4.09 V at tt, ss_cold and ff_hot.
+
 Slow and false operating points in res_xhigh_po
   The res_xhigh_po body is a voltage-dependent expression that overflows in Newton steps far from
   the solution. With 43 unit resistors a trim search took 95 to 300 s a sample, and 5 of 30
@@ -128,6 +134,11 @@ Substrate PNP not scaled
 
 Testbenches
 -----------
+
+Measure named after a node
+  ``meas tran vout avg v(vout)`` in the power-up bench made a vector named vout that replaced the
+  node's waveform on every later line, so the peak measured next was the average. No result in a
+  bench is named after a node.
 
 Loop-break inductor too small
   A 1e6 H break inductor was comparable with the 1.8 MOhm divider at low frequency. The benches use
