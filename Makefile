@@ -22,10 +22,11 @@ build/gds/%.gds: layout/%.py
 	$(KLAYOUT_PYTHON) $<
 
 # EXTRACTED NETLISTS
-build/netlist/trimdiv.spice: build/gds/trimdiv.gds cumora/extracted.py
+build/netlist/trimdiv.spice: build/gds/trimdiv.gds cells/trimdiv.spice signoff/trimdiv.toml cumora/extracted.py
 	@mkdir -p build/netlist
-	$(SIGNOFF) extract signoff/trimdiv.toml trimdiv
-	$(PYTHON) -m cumora.extracted build/extracted/trimdiv.spice > $@
+	$(SIGNOFF) extract signoff/trimdiv.toml trimdiv -D merged=
+	$(PYTHON) -m cumora.extracted build/extracted/trimdiv.spice > $@.part
+	mv $@.part $@
 
 # TESTS AND SIGN-OFF
 test: setup pytest layout signoff

@@ -45,8 +45,4 @@ XMSH VDDR gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=10 ad=46.4 as
 * 1.8 MOhm and 40 pF put the zero near 2.2 kHz, under the 3.8 kHz crossover at 100 uA
 XRC gate comp VSS sky130_fd_pr__res_high_po w=0.35 l=1800
 XCC comp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
-
-* WIRE ESTIMATES
-Cwgate gate VSS 30f
-Cwtail tail VSS 10f
 .ends limiter

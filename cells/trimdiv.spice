@@ -25,7 +25,4 @@ XMS3 s3 TRIM3 s2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=1
 XMS2 s2 TRIM2 s1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMS1 s1 TRIM1 s0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMS0 s0 TRIM0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-
-* WIRE ESTIMATES
-Cwfb FB VSS 15f
 .ends trimdiv
