@@ -2,6 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
+NETLISTS := build/netlist/limiter.spice build/netlist/trimdiv.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup typical test pytest layout signoff crossings lock clean
@@ -15,17 +16,19 @@ typical: setup
 	$(SIGNOFF) sim signoff/cumora.toml powerup --corner tt
 
 # LAYOUT
-layout: $(LAYOUTS) build/netlist/trimdiv.spice
+layout: $(LAYOUTS) $(NETLISTS)
 
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	$(KLAYOUT_PYTHON) $<
 
 # EXTRACTED NETLISTS
-build/netlist/trimdiv.spice: build/gds/trimdiv.gds cells/trimdiv.spice signoff/trimdiv.toml cumora/extracted.py
+# Each drawn block is extracted with its configuration's own netlist key emptied, because signoff
+# would otherwise hand back the netlist that this step makes. Fingers and units are then merged.
+build/netlist/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml cumora/extracted.py
 	@mkdir -p build/netlist
-	$(SIGNOFF) extract signoff/trimdiv.toml trimdiv -D merged=
-	$(PYTHON) -m cumora.extracted build/extracted/trimdiv.spice > $@.part
+	$(SIGNOFF) extract signoff/$*.toml $* -D merged=
+	$(PYTHON) -m cumora.extracted build/extracted/$*.spice > $@.part
 	mv $@.part $@
 
 # TESTS AND SIGN-OFF

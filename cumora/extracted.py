@@ -6,6 +6,7 @@ from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 UNIT = re.compile(r"(?:sky130_fd_pr__)?res_xhigh_po(?:_(\d+)p(\d+))?", re.IGNORECASE)
+FET = re.compile(r"(?:sky130_fd_pr__)?[np]fet_\w+", re.IGNORECASE)
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)", re.IGNORECASE)
 EXPONENTS = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15, "a": -18}
 
@@ -71,6 +72,21 @@ class Card:
                     raise Garbled(f"can't read the value '{words[3]}' of {self.name}") from None
         else:
             self.nodes = [word for word in words[1:] if "=" not in word]
+
+        self.finger = None
+        if FET.fullmatch(self.model) and len(self.nodes) == 4:
+            values = {key.lower(): value for key, value in self.params}
+            try:
+                sizes = {key: number(values[key])[0] for key in ("w", "l", "ad", "as", "pd", "ps") if key in values}
+                single = number(values.get("m", "1"))[0] == 1 and number(values.get("nf", "1"))[0] == 1
+            except ValueError:
+                raise Garbled(f"can't read the sizes of {self.name}") from None
+            if not {"w", "l"} <= sizes.keys():
+                raise Garbled(f"{self.name} has no w or no l")
+            if single:
+                drain, gate, source, body = (node.lower() for node in self.nodes)
+                self.sizes = sizes
+                self.finger = (self.model.lower(), gate, body, frozenset((drain, source)), sizes["l"], frozenset(sizes))
 
         fixed = UNIT.fullmatch(self.model)
         if fixed and len(self.nodes) == 3:
@@ -170,14 +186,45 @@ def chains(cards, kept):
     return found
 
 
+def fingers(cards):
+    """Groups of two or more transistor fingers that share model, length, gate, body and both channel ends."""
+    groups = defaultdict(list)
+    for card in cards:
+        if card.finger:
+            groups[card.finger].append(card)
+    return [group for group in groups.values() if len(group) > 1]
+
+
+def parallel(group):
+    """One instance for a group of fingers, with the widths and the junction areas and perimeters added up.
+
+    A finger drawn the other way round adds its source junction to the drain side of the first.
+    """
+    head = group[0]
+    drain = head.nodes[0].lower()
+    total = defaultdict(Decimal)
+    for card in group:
+        flipped = card.nodes[0].lower() != drain
+        for key, value in card.sizes.items():
+            if key != "l":
+                side = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(key, key) if flipped else key
+                total[side] += value
+    sizes = " ".join(f"{key}={total[key].normalize():f}" for key in ("ad", "as", "pd", "ps", "w") if key in head.sizes)
+    return f"{head.name} {' '.join(head.nodes)} {head.model} {sizes} l={head.sizes['l'].normalize():f} nf={len(group)}"
+
+
 def merge(text):
     """The netlist with each chain of units as one instance. Returns (text, units merged, instances made)."""
     items, kept, ends = parse(text)
-    replaced, dropped, moved, merged, made = {}, set(), defaultdict(lambda: defaultdict(Decimal)), 0, 0
+    replaced, dropped, moved, merged, made, joined = {}, set(), defaultdict(lambda: defaultdict(Decimal)), 0, 0, 0
 
     for scope in kept:
         cards = [item for item in items if isinstance(item, Card) and item.scope == scope]
         spread = {}
+        for group in fingers(cards):
+            replaced[id(group[0])] = parallel(group)
+            dropped.update(id(card) for card in group[1:])
+            joined += len(group)
         for run, first, last, inside in chains(cards, kept[scope]):
             head = run[0]
             length = sum(card.length for card in run)
@@ -220,21 +267,21 @@ def merge(text):
             out += item.lines
     out += added(0)
     if out and out[0].startswith("*"):
-        out.insert(1, "* res_xhigh_po units in series merged into one instance each")
-    return "\n".join(out) + "\n", merged, made
+        out.insert(1, "* transistor fingers in parallel and res_xhigh_po units in series merged into one instance each")
+    return "\n".join(out) + "\n", merged, made, joined
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m cumora.extracted",
-                                     description="Merge the chains of res_xhigh_po units in an extracted netlist.")
+                                     description="Merge the parallel transistor fingers and the chains of res_xhigh_po units of an extracted netlist.")
     parser.add_argument("netlist", help="netlist written by 'signoff extract'")
     options = parser.parse_args(argv)
     try:
-        text, merged, made = merge(Path(options.netlist).read_text())
+        text, merged, made, joined = merge(Path(options.netlist).read_text())
     except (OSError, UnicodeDecodeError, Garbled, Unresolved) as error:
         sys.exit(f"extracted: {options.netlist}: {error}")
     sys.stdout.write(text)
-    print(f"extracted: {merged} res_xhigh_po units merged into {made} instances", file=sys.stderr)
+    print(f"extracted: {joined} transistor fingers merged by group, {merged} res_xhigh_po units merged into {made} instances", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -65,6 +65,33 @@ def test_continued_lines_and_suffixes(tmp_path):
     assert devices(done.stdout)["X1"][5:] == ["w=0.69", "l=60u"]
 
 
+# KNOWN FINGERS
+FINGERS = """* pair, extracted by Magic
+.subckt pair D G S VSS
+X0 D G S VSS sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=2 as=3 ps=4 w=10 l=0.5
+X1 S G D VSS sky130_fd_pr__nfet_g5v0d10v5 ad=5 pd=6 as=7 ps=8 w=10 l=0.5
+X2 D G S VSS sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=2 as=3 ps=4 w=10 l=0.5
+X3 D S S VSS sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=2 as=3 ps=4 w=10 l=0.5
+X4 D G S VSS sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=2 as=3 ps=4 w=10 l=1
+C0 D VSS 1e-15
+.ends pair
+"""
+
+
+def test_fingers_become_one(tmp_path):
+    done = run_merge(tmp_path, FINGERS)
+    assert done.returncode == 0, done.stderr
+    found = devices(done.stdout)
+    assert sorted(found) == ["X0", "X3", "X4"]
+    assert found["X0"][1:6] == ["D", "G", "S", "VSS", "sky130_fd_pr__nfet_g5v0d10v5"]
+    sizes = dict(word.split("=") for word in found["X0"][6:])
+    assert float(sizes["w"]) == 30 and sizes["l"] == "0.5" and sizes["nf"] == "3"
+    # X1 is drawn the other way round, so its source junction adds to the drain side
+    assert float(sizes["ad"]) == 1 + 7 + 1 and float(sizes["as"]) == 3 + 5 + 3
+    assert float(sizes["pd"]) == 2 + 8 + 2 and float(sizes["ps"]) == 4 + 6 + 4
+    assert capacitance(done.stdout)["D"] == pytest.approx(1.0)
+
+
 # NO MERGE
 @pytest.mark.parametrize("change", [
     ("Cw0 n1 VSS 2e-15", "XM1 n1 G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5"),
@@ -98,7 +125,9 @@ def test_missing_file_fails(tmp_path):
     (".subckt divider TOP BOT VSS", "+ TOP BOT VSS"),
     (".ends divider", ""),
     ("Cw2 TOP VSS 1e-15", "%% 12 34"),
-], ids=["value", "short", "no length", "empty length", "continuation", "no ends", "junk"])
+    ("Cw2 TOP VSS 1e-15", "XM9 TOP BOT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5"),
+    ("Cw2 TOP VSS 1e-15", "XM9 TOP BOT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=wide l=0.5"),
+], ids=["value", "short", "no length", "empty length", "continuation", "no ends", "junk", "finger width", "finger garbled"])
 def test_garbled_input_fails(tmp_path, change):
     done = run_merge(tmp_path, CHAIN.replace(*change))
     assert done.returncode != 0
