@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
-NETLISTS := build/netlist/limiter.spice build/netlist/trimdiv.spice
+NETLISTS := build/netlist/rectifier.spice build/netlist/limiter.spice build/netlist/trimdiv.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup typical test pytest layout signoff crossings lock clean

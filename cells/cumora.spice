@@ -12,9 +12,9 @@ xpg VDDR VOUT pgfb VREF ipg PGOOD VSS pgood
 * SUBSTRATE PNP ESTIMATES
 * The p+ source, the floating well and the substrate form the kit's vertical PNP, which BSIM leaves out.
 * It stays here after extraction, because extraction does not produce it.
-* m = 75 scales the 11.56 um2 emitter to the 870 um2 of p+ source in each diode
-xqp VSS wellp RFP sky130_fd_pr__pnp_05v5_W3p40L3p40 m=75
-xqn VSS welln RFN sky130_fd_pr__pnp_05v5_W3p40L3p40 m=75
+* m = 39 scales the 11.56 um2 emitter to the 452 um2 of p+ source drawn on each RF pin
+xqp VSS wellp RFP sky130_fd_pr__pnp_05v5_W3p40L3p40 m=39
+xqn VSS welln RFN sky130_fd_pr__pnp_05v5_W3p40L3p40 m=39
 
 * WIRE ESTIMATES
 Cwrfp RFP VSS 1p
