@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
-NETLISTS := build/netlist/rectifier.spice build/netlist/limiter.spice build/netlist/trimdiv.spice
+NETLISTS := $(patsubst %,build/netlist/%.spice,rectifier limiter trimdiv bias)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup typical test pytest layout signoff crossings lock clean
@@ -23,11 +23,15 @@ build/gds/%.gds: layout/%.py
 	$(KLAYOUT_PYTHON) $<
 
 # EXTRACTED NETLISTS
-# Each drawn block is extracted with its configuration's own netlist key emptied, because signoff
-# would otherwise hand back the netlist that this step makes. Fingers and units are then merged.
-build/netlist/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml cumora/extracted.py
+# Each drawn block is extracted with its netlist variable set empty, because signoff would otherwise
+# hand back the netlist that this step makes. Fingers and units are then merged. The bias block is
+# signed off in the limiter's configuration.
+EXTRACT_CONFIG = $(if $(filter bias,$*),signoff/limiter.toml,signoff/$*.toml)
+
+.SECONDEXPANSION:
+build/netlist/%.spice: build/gds/%.gds cells/%.spice $$(EXTRACT_CONFIG) cumora/extracted.py
 	@mkdir -p build/netlist
-	$(SIGNOFF) extract signoff/$*.toml $* -D merged=
+	$(SIGNOFF) extract $(EXTRACT_CONFIG) $* -D $*_netlist=
 	$(PYTHON) -m cumora.extracted build/extracted/$*.spice > $@.part
 	mv $@.part $@
 

@@ -30,8 +30,4 @@ xol ILIM vp VDDR VDDR sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=8
 xoo ILDO vp VDDR VDDR sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xof IFOL vp VDDR VDDR sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xog IPG vp VDDR VDDR sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-
-* WIRE ESTIMATES
-Cwvp vp VSS 20f
-Cwvn vn VSS 10f
 .ends bias

@@ -22,12 +22,10 @@ def layout_image(gds, png, size=640):
     view.load_layout(str(gds), 0)
     view.load_layer_props(str(LAYER_PROPERTIES))
     view.max_hier()
-    view.zoom_fit()
     view.timer()
-    box = view.box()
-    height = max(1, round(size * box.height() / box.width())) if box.width() else size
-    view.save_image(str(png), size, min(height, 2 * size))
-
+    box = view.active_cellview().cell.dbbox().enlarged(0.02 * view.active_cellview().cell.dbbox().width())
+    height = min(2 * size, max(1, round(size * box.height() / box.width())))
+    view.save_image_with_options(str(png), size, height, 0, 0, 0, box, False)
 
 def main():
     parser = argparse.ArgumentParser(description="small PNG plots for the documents")

@@ -103,8 +103,53 @@ Late fall after carrier loss
   1.70 V (PGFB = 36/51 of VOUT) put the fall above 1.665 V. The rising trip over 30 samples stays
   well below 1.746 V, because its spread is about 5 mV (sigma, pgood_trip over 30 samples).
 
+Layout
+------
+
+Latch-up reach in the rectifier wells
+  With one ring around each floating well, the middle of a 30 um PMOS finger sat about 15.6 um from
+  the nearest well tap, past Magic's 15 um rule. Each PMOS is split into four groups of 25 fingers
+  with n+ tap strips between them, all on that well's own resistor node.
+
+Ring implant cut out of the devices
+  The first ring helper in the rectifier script cut the ring's inner hole out of the whole p+
+  implant layer, which would have removed the PMOS implant inside the VSS ring. The ring implant
+  is drawn as a frame of its own. The script was corrected before its first DRC run.
+
+Implant gap and ring corners in the trim divider
+  The resistor array's p+ implant stopped 0.245 um short of the ring's implant (psdm.1), and the
+  end contacts of the ring's top and bottom rows sat 0.06 um from its corners (licon.7, li.5).
+  The ring interior is filled with implant and those rows stop 0.2 um short of the corners.
+
+Wire estimates in drawn cells
+  LVS refuses ideal elements, so the wire-estimate capacitors of the rectifier, limiter and trim
+  divider cannot stay in their schematics. They were removed, and the extraction gives those loads.
+
+Raw extraction too slow for the macro benches
+  Magic extracts every finger as its own transistor, so the rectifier came out as 280 devices
+  instead of 4. The rectifier bench ran 25 times slower and one 150 us run of the whole macro
+  went from 65 to 165 s. The simulated netlist of each drawn block is Magic's with its parallel
+  fingers merged (cumora/extracted.py), which gives the same figures to four digits.
+
+Extraction step that needs its own output
+  Once a configuration points signoff at the merged netlist, ``signoff extract`` hands that netlist
+  back instead of extracting, so a clean build failed with no file to merge. The Makefile extracts
+  with the configuration's ``merged`` variable set empty.
+
+Substrate PNP scaled from unshared strips
+  The PNP estimates used m = 75, from 870 um2 of p+ source per diode with every strip counted
+  alone. The drawn diodes share their strips and have 452 um2 on each RF pin, so the estimates
+  use m = 39 and the schematic's junction areas are the drawn ones.
+
 Trim divider and trim procedure
 -------------------------------
+
+Merged strings read their substrate bias at one end
+  The kit's res_xhigh_po model takes its substrate voltage coefficient from its r1 terminal only,
+  so the direction of an instance moves its value. The merged upper string runs from FB to VDDR,
+  the schematic's from VDDR to FB, and the span differs by 2.5 mV (321.2 against 318.7 mV at tt,
+  span bench). The merged ends are written in name order so that the result does not depend on
+  Magic's device order.
 
 Trim range short on the low side
   The first divider set its fixed string for 4.0 V at code 31 and its LSB for mid-code at 3.7 V,
@@ -134,6 +179,12 @@ Substrate PNP not scaled
 
 Testbenches
 -----------
+
+Shunt figure read while the loop rang
+  The first shunt bench read VDDR from 100 to 120 us after the 15 mA step and gave 3.78 V. At
+  15 mA FB sits 10 to 20 mV above VREF, where the slew boost trips, so the loop rings at about
+  170 kHz for 150 us and the compensation capacitor settles over a further 200 us. The figure is
+  taken from 450 to 500 us, within 1 mV of the settled value at every corner.
 
 Measure named after a node
   ``meas tran vout avg v(vout)`` in the power-up bench made a vector named vout that replaced the
