@@ -5,7 +5,7 @@ LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
 NETLISTS := $(patsubst %,build/netlist/%.spice,rectifier limiter trimdiv bias)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup typical test pytest layout signoff crossings lock clean
+.PHONY: setup typical test pytest layout plots signoff crossings lock clean
 
 # SET-UP
 setup:
@@ -46,6 +46,10 @@ signoff:
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# PLOTS FOR THE DOCUMENTS
+plots: layout
+	$(KLAYOUT_PYTHON) -m cumora.plots --layouts
 
 # CROSSINGS, OUTSIDE CI
 crossings: setup layout

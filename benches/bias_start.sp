@@ -22,7 +22,7 @@ cout vout 0 100n
 vramp rampnode 0 {ramp}
 rramp rampnode 0 1k
 
-.save v(vddr) v(rampnode) @m.xdut.xbias.xol.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save v(vddr) v(rampnode) v(xdut.xbias.vr)
 .control
 set num_threads=1
 op
@@ -32,8 +32,9 @@ tran 50n $&tstop 0 200n
 
 * START-UP TIME
 * Counted from VDDR crossing 2.0 V, the bias core's minimum at the slow cold corner, to the last
-* sample with the limiter's bias current more than 10 % from its final value.
-let ibias = abs(@m.xdut.xbias.xol.msky130_fd_pr__pfet_g5v0d10v5[id])
+* sample with the core current more than 10 % from its final value. The core current is read as
+* the voltage across its resistor, because extraction renames the devices but keeps that net.
+let ibias = v(xdut.xbias.vr)
 let final = ibias[length(ibias) - 1]
 let outside = abs(ibias - final) gt 0.1 * final
 let tout = time * outside

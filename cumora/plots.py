@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-BLOCKS = ("rectifier", "limiter", "trimdiv")
+BLOCKS = ("rectifier", "limiter", "trimdiv", "bias")
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 
