@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/shapes.py,$(wildcard layout/*.py)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,rectifier limiter trimdiv bias)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -18,7 +18,7 @@ typical: setup
 # LAYOUT
 layout: $(LAYOUTS) $(NETLISTS)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/shapes.py
 	@mkdir -p build/gds
 	$(KLAYOUT_PYTHON) $<
 

@@ -5,8 +5,10 @@ The plan was reviewed before any circuit was written, by readers who had only th
 and the plan. A second reading of the plan later added three cases (S1 to S3), and the review of
 the first landing added three more (L1 to L3). Each finding below
 gives the failing case, its severity, the fix that the design carries, and the bench that covers it.
-Every bench named here runs in ``signoff run signoff/cumora.toml`` at tt, ss_cold and ff_hot on
-the schematic netlists, and each of those rows is met there. R4 waits for the rectifier layout.
+Every bench named here runs in ``signoff run signoff/cumora.toml`` at tt, ss_cold and ff_hot, with
+the rectifier, limiter, trim divider and bias simulated from their extracted layouts and the other
+blocks from their schematics, and each of those rows is met there. R4 is covered by the rectifier's
+own configuration, ``signoff/rectifier.toml``.
 Numbers in the failing cases are the reviewers' hand estimates, not simulations. The simulated
 figures are in the README's results table.
 
@@ -46,7 +48,8 @@ figures are in the README's results table.
      - serious
      - Each floating well's n+ ring on its own resistor node, p+ ring on VSS around it, n-well
        ring on VDDR between the wells and the NMOS switches.
-     - rectifier DRC and LVS (not drawn yet)
+     - rectifier DRC and LVS; the layout fault rectifier_ring_on_vddr (the ring drawn onto VDDR),
+       which LVS catches; ratio and clamp on the extracted rectifier
    * - R5
      - Every bench. BSIM returns the well-junction current to VDDR, but the vertical PNP sends
        it into the substrate.
