@@ -1,6 +1,7 @@
 import argparse
 import datetime
 import os
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -75,13 +76,18 @@ def folder(job):
     return OUT / (f"{Path(config).stem}-{bench}-{corner}" + (f"-mc{samples}" if samples else ""))
 
 
+def log(job):
+    return folder(job).with_suffix(".log")
+
+
 def simulate(job, cores):
     config, bench, corner, samples = job
     out = folder(job)
+    shutil.rmtree(out, ignore_errors=True)
+    out.parent.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples), "--out", str(out), "-j", str(cores)]
     done = subprocess.run(command, capture_output=True, text=True)
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "sim.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
+    log(job).write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
     return done.returncode
 
 
@@ -108,7 +114,7 @@ def read_table(path):
 def section(job, code):
     config, bench, corner, samples = job
     title = f"{bench} ({Path(config).stem}) at {corner}" + (f", {samples} samples" if samples else "")
-    text = [title, "-" * len(title), "", f"Run: ``{folder(job) / 'sim.log'}``, exit {code}.", ""]
+    text = [title, "-" * len(title), "", f"Run: ``{log(job)}``, exit {code}.", ""]
     try:
         rows = read_table(folder(job) / "spec" / "table.md")
     except ValueError as error:

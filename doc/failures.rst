@@ -75,6 +75,15 @@ Soft-start release pulled up through a PMOS chain
   the soft start, so VOUT stayed at 0 V. The release node is now coupled to VDDR through 0.2 pF
   and has no DC pull-up.
 
+Soft-start reset racing the bias
+  VREF charges the soft-start node before VDDR is high enough for the reset device, which then
+  discharges it until the bias starts. On the schematic the bias won the race early and the soft
+  start began from 0.73 V, while with the extracted bias (more capacitance from vp to VDDR) the
+  reset ran 1 to 2 us longer and it began from 0.22 V. The ready time at tt with 2 mA grew from
+  108.5 to 130.5 us (powerup bench with each netlist, debug decks with the soft-start node saved).
+  The longer figure is the intended full soft start, which stays within the 200 us of the ready
+  row, so the design is unchanged.
+
 Short-channel OTA
   An OTA at L = 0.5 um gave enough offset from drain-induced barrier lowering to pull VOUT to
   1.715 V. The OTA is at L = 1 and 2 um.
