@@ -12,7 +12,7 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # WHOLE MACRO AT TYPICAL
-typical: setup
+typical: setup layout
 	$(SIGNOFF) sim signoff/cumora.toml powerup --corner tt
 
 # LAYOUT
