@@ -183,8 +183,9 @@ Top level
 Substrate PNP not scaled
   The vertical PNP estimates were first written with ``mult=75``. The kit's pnp_05v5 subcircuit
   uses that parameter only in its mismatch terms, so a check on one instance at 0.7 V gave the
-  current of a single 11.56 um2 device (2.2 uA instead of 163 uA). The instances use ``m=75``,
-  which scales the device, and ``@q...[ic]`` reports the scaled current.
+  current of a single 11.56 um2 device (2.2 uA instead of 163 uA). The instances use ``m``,
+  which scales the device (m = 39 since the layout, see above), and ``@q...[ic]`` reports the
+  scaled current.
 
 Testbenches
 -----------
