@@ -108,8 +108,8 @@ are interleaved symmetrically between dummies, with the segments and their switc
 The simulated netlist of each drawn block is Magic's extraction with its parallel fingers merged,
 and the trim divider's strings merged into one instance each (`cumora/extracted.py`, run by
 `make layout`). signoff checks that this netlist matches the schematic and holds at least half of
-Magic's capacitance. The merged fingers give the same figures to four digits and run about seven
-times faster. The merged strings avoid the slow and false operating points of the res_xhigh_po
+Magic's capacitance. On the rectifier's ratio bench at tt the merged fingers gave the same
+figures to four digits in 16 s, against 110 s for Magic's netlist with every finger apart. The merged strings avoid the slow and false operating points of the res_xhigh_po
 model with many units in series.
 
 ### Crossings
