@@ -5,7 +5,7 @@ LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/shapes.py,
 NETLISTS := $(patsubst %,build/netlist/%.spice,rectifier limiter trimdiv bias)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup typical test pytest layout plots signoff crossings lock clean
+.PHONY: setup typical test pytest model layout curves plots signoff crossings burst lock clean
 
 # SET-UP
 setup:
@@ -14,6 +14,13 @@ setup:
 # WHOLE MACRO AT TYPICAL
 typical: setup layout
 	$(SIGNOFF) sim signoff/cumora.toml powerup --corner tt
+
+# ENVELOPE MODEL
+model: build/model/cumora.osdi
+
+build/model/cumora.osdi: model/cumora.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # LAYOUT
 layout: $(LAYOUTS) $(NETLISTS)
@@ -36,9 +43,9 @@ build/netlist/%.spice: build/gds/%.gds cells/%.spice $$(EXTRACT_CONFIG) cumora/e
 	mv $@.part $@
 
 # TESTS AND SIGN-OFF
-test: setup pytest layout signoff
+test: setup model pytest layout signoff
 
-pytest:
+pytest: model
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -48,12 +55,27 @@ signoff:
 	done
 
 # PLOTS FOR THE DOCUMENTS
+# curves runs the model bench and the power-up at tt and the transfer sweep on their netlists.
+curves: setup model layout
+	rm -rf build/datasheet
+	$(SIGNOFF) sim signoff/cumora.toml model --corner tt --out build/datasheet/model
+	$(SIGNOFF) sim signoff/cumora.toml powerup --corner tt --out build/datasheet/powerup
+	$(PYTHON) -m cumora.transfer --fit build/datasheet/model/spec/model/tt --out build/datasheet/transfer
+
 plots: layout
 	$(KLAYOUT_PYTHON) -m cumora.plots --layouts
+	$(PYTHON) -m cumora.plots --curves build/datasheet
 
 # CROSSINGS, OUTSIDE CI
 crossings: setup layout
 	$(PYTHON) -m cumora.crossings
+
+# BURST RECORD, OUTSIDE CI
+# The model is fitted at tt by its own bench, then run over the load bursts.
+burst: setup model layout
+	rm -rf build/burst
+	$(SIGNOFF) sim signoff/cumora.toml model --corner tt --out build/burst/fit
+	$(PYTHON) -m cumora.burst --fit build/burst/fit/spec/model/tt
 
 lock:
 	$(SIGNOFF) lock

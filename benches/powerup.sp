@@ -38,5 +38,9 @@ echo "vout = $&vout_avg"
 echo "t_ready_us = $&t_ready_us"
 echo "vin_peak = $&vin_peak"
 echo "vout_peak = $&vout_max"
+
+* WAVEFORMS FOR THE DATASHEET
+set filetype=binary
+write powerup.raw v(vddr) v(vout) v(pgood)
 .endc
 .end

@@ -6,50 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
+from cumora.raw import Garbled, read as read_raw
+
 # Terminals of each element letter, as ngspice lists them once flattened
 TERMINALS = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "b": 2, "d": 2, "f": 2, "h": 2, "w": 2,
              "j": 3, "z": 3, "m": 4, "e": 4, "g": 4, "s": 4, "t": 4, "o": 4}
 GROUND = ("0", "gnd")
-
-
-class Garbled(Exception):
-    pass
-
-
-def read_raw(path):
-    """Node voltages of the first plot of a binary ngspice raw file, by lower-case node name."""
-    data = Path(path).read_bytes()
-    start = data.find(b"Binary:\n")
-    if start < 0:
-        raise Garbled(f"{path} is not a binary ngspice raw file (no 'Binary:' line)")
-    header = data[:start].decode("ascii", "replace")
-    fields = dict(re.findall(r"(?m)^([A-Za-z. ]+):[ \t]*(.*)$", header))
-    try:
-        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
-    except (KeyError, ValueError):
-        raise Garbled(f"{path} has no readable variable and point counts") from None
-    if "complex" in fields.get("Flags", ""):
-        raise Garbled(f"{path} holds complex data, not a transient")
-    variables = re.findall(r"(?m)^\s+(\d+)\s+(\S+)\s+(\S+)", header.split("\nVariables:", 1)[-1])
-    if [int(index) for index, _, _ in variables] != list(range(count)):
-        raise Garbled(f"{path} lists {len(variables)} variables, not {count}")
-    if variables[0][1] != "time":
-        raise Garbled(f"{path} holds a {fields.get('Plotname', 'plot')} with no time, not a transient")
-
-    size = count * points * 8
-    body = data[start + len(b"Binary:\n"):]
-    if points < 1 or len(body) < size:
-        raise Garbled(f"{path} holds {len(body)} bytes of data, not the {size} that its header announces")
-    table = np.frombuffer(body[:size], dtype="<f8").reshape(points, count)
-    if not np.isfinite(table).all():
-        raise Garbled(f"{path} holds values that are not finite")
-
-    nodes = {}
-    for index, name, kind in variables:
-        if kind == "voltage":
-            name = name.lower()
-            nodes[name[2:-1] if name.startswith("v(") and name.endswith(")") else name] = table[:, int(index)]
-    return table[:, 0], nodes
 
 
 def read_listing(path):
