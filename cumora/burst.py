@@ -12,6 +12,7 @@ from cumora.raw import Garbled, read as read_raw
 BURST = 1.1e-3  # A, the average of the biphasic stimulation pattern
 PERIOD, WIDTH, EDGE, FIRST, STOP = 0.5, 50e-3, 10e-6, 0.1, 1.1  # s
 VOUT_WINDOW = (1.746, 1.854)  # V, 1.8 V +/- 3 %
+SOURCES = ("cells", "benches", "model", "cumora", "layout", "signoff", "Makefile")
 
 DECK = """* Envelope model over load bursts
 vamp amp 0 pwl(0 0 1u {amplitude})
@@ -87,6 +88,7 @@ def write_record(rows, time, waves, figures, source, commit, document):
         table.append(f"{row['start'] * 1e3:5.0f} ms  " + " ".join(f"{'/'.join(f'{value:.3f}' for value in row[name]):23}" for name in ("vddr", "vout"))
                      + f" {'high' if row['pgood'] else 'low':6}")
     table.append(table[0])
+    table = [line.rstrip() for line in table]
     verdict = "met" if within and pgood_high else "NOT MET"
     text = f"""Burst record
 ============
@@ -158,7 +160,9 @@ def main(argv=None):
     except (model.Failed, Garbled, OSError) as error:
         sys.exit(f"burst: {error}")
 
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip() or "unknown"
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
+    changed = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], capture_output=True, text=True).stdout.strip()
+    commit += " with uncommitted changes" if changed else ""
     met = write_record(rows, time, waves, figures, options.fit, commit, options.document)
     plot(time, waves, options.png)
     print(f"wrote {options.document} and {options.png}")

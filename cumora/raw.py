@@ -19,7 +19,7 @@ def read(path, axis="time"):
     if b"\nBinary:\n" not in data[:1 << 20]:
         raise Garbled(f"{path} is not a binary ngspice raw file (no 'Binary:' line)")
     try:
-        raw = RawRead(str(path), verbose=False)
+        raw = RawRead(str(path), traces_to_read="*", verbose=False)
         flags = raw.get_raw_property("Flags")
         names = raw.get_trace_names()
         waves = {name.lower(): np.asarray(raw.get_trace(name).get_wave(), dtype=float) for name in names}

@@ -40,7 +40,7 @@ def main(argv=None):
     options.out.mkdir(parents=True, exist_ok=True)
 
     try:
-        header, netlist, card = (options.fit / name for name in ("header.spice", "cells.spice", "model.spice"))
+        header, netlist, card = (options.fit.resolve() / name for name in ("header.spice", "cells.spice", "model.spice"))
         for path in (header, netlist, card):
             if not path.is_file():
                 raise model.Failed(f"{path} does not exist; run the model bench first")

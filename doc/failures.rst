@@ -187,6 +187,56 @@ Substrate PNP not scaled
   which scales the device (m = 39 since the layout, see above), and ``@q...[ic]`` reports the
   scaled current.
 
+Envelope model
+--------------
+
+Figures in this section come from the model bench's own runs at tt (``python3 -m cumora.model`` on
+the extracted rectifier, limiter, trim divider and bias), unless a corner is named.
+
+Rectifier fitted as a straight line
+  The first rectifier equation took the charging current as linear in the source amplitude and
+  VDDR. Over the 40-point grid the misfit was 0.45 mA rms, about 4.5 % of VDDR at 4.0 V and 2 mA,
+  because the drop of the diode-connected PMOS grows with the current. The equation now has a drop
+  of v_drop plus k_drop times the square root of the current, which it solves as a quadratic, and
+  the misfit is 0.07 mA rms.
+
+Limiter curve from forced VDDR
+  A voltage source on VDDR opens the limiter's loop, so the shunt drew 52 mA at 3.70 V. Fed
+  through 100 Ohm instead, DC sweeps of the macro needed gmin stepping at every point (57 s for 182
+  points) and landed on false operating points of the xhigh_po divider (2.50 V on VDDR for a
+  3.0 V feed). A transient ramp upward overshot the threshold by 150 mV when the shunt first
+  turned on and read 46 mV high at 22 mA. The feed now steps down from 22 mA to 100 uA, 250 us a
+  step, with the shunt already regulating, and the curve is read at the end of each step.
+
+Shunt knee that the data did not show
+  A soft-plus shunt (exponential below a knee, resistive above it) fitted its knee above every
+  point and its conductance at 1750 S, because the closed-loop curve stays exponential from 100 uA
+  to 20 mA (about 5 mV a decade). The model takes the shunt as exponential about the threshold at
+  100 uA, with two parameters that a straight-line fit finds.
+
+Clamp reference started above the threshold
+  The first transistor run at 8 V started with VDDR at 3.75 V. The operating point with VDDR held
+  above the threshold turns the shunt fully on, so VDDR fell to 3.08 V within 20 us and was still
+  rising at 300 us. The run now starts 30 mV below the fitted threshold, lasts 600 us and must
+  drift less than 2 mV over its last 50 us.
+
+Ratio bench read before VDDR settles
+  The ratio bench averages VDDR from 130 to 150 us after starting it at 2.95 V. At tt VDDR is then
+  3.048 V, against 3.064 V at 450 us, so the ratio reads about 0.5 % low, on the safe side. The
+  model bench does not reuse it. Its transistor run starts where the fitted model puts VDDR and is
+  repeated until VDDR drifts less than 2 mV over the last 50 us.
+
+Raw file read one trace at a time
+  Read through spicelib's RawRead trace by trace, the clamp bench's 65 MB raw file (649 vectors)
+  took 24 GB of memory, because each trace kept its own copy of the whole binary section, and the
+  stress script was killed in the whole-macro run. The reader now asks RawRead for every trace at
+  once, which takes 0.8 s and 160 MB.
+
+Ringing in the burst record
+  With 20 us time steps the model's LDO loop, whose time constant is about 2 us, rang under
+  trapezoidal integration, and VOUT read 1.904 V at the end of a burst. The record uses Gear
+  integration with steps of at most 2 us, and VOUT stays between 1.796 and 1.819 V.
+
 Testbenches
 -----------
 

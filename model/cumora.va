@@ -1,4 +1,4 @@
-// Cumora envelope model: carrier amplitude and load in, VDDR, VOUT and PGOOD out
+// Cumora envelope model, carrier amplitude in and VDDR, VOUT and PGOOD out
 `include "constants.vams"
 `include "disciplines.vams"
 

@@ -32,6 +32,11 @@ charging current.
 | PGOOD | output | VOUT logic | high while VOUT is above about 95 % |
 | VSS | ground | | substrate and return |
 
+The macro has no logic. Its trim code arrives on static pins, set once by the production trim
+procedure, so no logic testbench, digital flow or logic fault applies. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives the operating conditions, external parts, trim
+procedure, electrical characteristics, envelope model and curves.
+
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/cumora.toml` on 2026-12-20 at
@@ -124,9 +129,10 @@ at ff_hot.
 ## Set-up and use
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice,
-Magic, Netgen, KLayout's Python module, Python 3 and the SKY130 PDK under `PDK_ROOT`. Only a run
-whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
-list of open items in `signoff/pending`, which CI prints.
+Magic, Netgen, OpenVAF, KLayout's Python module, Python 3 and the SKY130 PDK under `PDK_ROOT`. The
+Python packages are in requirements.txt: numpy, pytest, spicelib (which reads the ngspice raw files)
+and matplotlib (the plots). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failure is on the list of open items in `signoff/pending`, which CI prints.
 
 Two commands do the whole set-up on a new machine:
 
@@ -136,8 +142,11 @@ make test       # installs the Python packages, runs pytest, draws the layouts, 
 ```
 
 `signoff sim signoff/cumora.toml BENCH --corner tt` runs one bench while designing. `make layout`
-writes build/gds/ and the merged netlists in build/netlist/, `make plots` the layout pictures in
-doc/, and `make crossings` the record of the crossings.
+writes build/gds/ and the merged netlists in build/netlist/, and `make model` compiles the envelope
+model with OpenVAF into build/model/. Three targets make records outside CI: `make crossings` the
+record of the crossings (doc/crossings.rst), `make burst` the envelope model over one second of
+load bursts (doc/burst.rst and doc/burst.png), and `make curves` the runs behind the datasheet's
+curves, which `make plots` then draws into doc/ with the layout pictures.
 
 ## Repository
 
@@ -145,9 +154,10 @@ doc/, and `make crossings` the record of the crossings.
 |---|---|
 | cells/ | one subcircuit per block, and cumora.spice, which wires them |
 | layout/ | one klayout.db script per drawn block, and their shared shape helpers |
+| model/ | the envelope Verilog-A model |
 | benches/ | ngspice testbenches, one per group of figures |
-| cumora/ | production trim procedure, stress measurement, extracted-netlist merge, crossings record and plots |
+| cumora/ | production trim procedure, stress measurement, envelope-model fit and bench, burst record, extracted-netlist merge, crossings record and plots |
 | tests/ | pytest suite, its inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the open items |
 | crossings/ | corners and plan of the crossing runs, outside CI |
-| doc/ | design review, design failure notes, crossings record and layout pictures |
+| doc/ | datasheet, design review, design failure notes, crossings and burst records, curves and layout pictures |
