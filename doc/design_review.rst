@@ -10,7 +10,7 @@ the rectifier, limiter, trim divider and bias simulated from their extracted lay
 blocks from their schematics, and each of those rows is met there. R4 is covered by the rectifier's
 own configuration, ``signoff/rectifier.toml``.
 Numbers in the failing cases are the reviewers' hand estimates, not simulations. The simulated
-figures are in the README's results table.
+figures are in the README's results table and the datasheet.
 
 .. list-table::
    :header-rows: 1

@@ -37,8 +37,8 @@ Dropout pull-down sourced from VOUT
 
 Adaptive OTA tail from a pass replica
   Extra tail current moved the OTA output, because a five-transistor OTA balances one mirror
-  |Vgs| below VDDR and that |Vgs| grows with the tail current. The pass gate then moved, and the
-  path through the replica had a loop gain near 1 even at a ratio of 1:1800. Feeding the replica
+  gate-source voltage below VDDR, and that voltage grows with the tail current. The pass gate
+  then moved, and the path through the replica had a loop gain near 1 even at a ratio of 1:1800. Feeding the replica
   current into both mirror legs starved one leg through channel-length modulation, and scaling the
   tail and the follower by the same ratio still left +0.95 of inner loop gain, because the replica
   diode on the pass gate cut the follower's gain to 0.31. The OTA now runs from a fixed 2 uA tail.

@@ -40,7 +40,7 @@ procedure, electrical characteristics, envelope model and curves.
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/cumora.toml` on 2026-12-20 at
-commit 0bdb04a. The rectifier, limiter, trim divider and bias are simulated from their extracted
+commit 24a340a, which ended in SIGNOFF PASS. The rectifier, limiter, trim divider and bias are simulated from their extracted
 layouts (capacitance only, parallel fingers merged), and the LDO, LDO divider and power-good
 comparator from their schematics with junction areas and estimated wire loads. Rows marked
 "schematic" in the last column use no drawn block. Corners are tt (27 C), ss_cold (ss, high R
@@ -63,20 +63,24 @@ samples at tt.
 | Ready time from carrier start, 2 mA | at most 200 us | 131 us | 165 us (ss_cold) | extracted core |
 | Ready time, no load, typical and 8 V carrier | at most 200 us | 118 us | 148 us (ss_cold) | extracted core |
 | Highest VOUT during power-up | at most 1.9 V | 1.814 V | 1.824 V (ff_hot) | extracted core |
-| LDO phase margin, 2.2 and 4.0 V, 0 and 2 mA | at least 45 deg | 63 deg | 59 deg (ss_cold) | extracted bias |
+| LDO phase margin, 2.2 and 4.0 V, 0 and 2 mA | at least 45 deg | 63.5 deg | 59 deg (ss_cold) | extracted bias |
 | LDO phase margin, 20 and 200 uA | at least 45 deg | 77 deg | 65 deg (ss_cold) | extracted bias |
 | Limiter phase margin, 100 uA and 15 mA | at least 45 deg | 64 deg | 62 deg (ff_hot) | extracted |
 | Bias start-up after VDDR passes 2.0 V | at most 20 us | 0 us | 0 us | extracted core |
 | PGOOD rising trip | at most 1.746 V | 1.718 V | 1.723 V (ff_hot) | extracted bias |
 | PGOOD rising trip, mismatch | at most 1.746 V | 1.709 to 1.731 V | | extracted bias |
-| VOUT when PGOOD falls after carrier loss | at least 1.665 V | 1.675 V | 1.674 V (ff_hot) | extracted core |
-| Envelope model against the transistors | within 3 % | not built yet | | |
+| VOUT when PGOOD falls after carrier loss | at least 1.665 V | 1.6755 V | 1.674 V (ff_hot) | extracted core |
+| Model VDDR against the transistors, 4.0 V input peak, 2 mA | within 3 % | 0.76 % | 0.78 % (ss_cold) | model and extracted core |
+| Model VDDR against the transistors, 8 V source, no load | within 3 % | 0.09 % | 0.14 % (ss_cold) | model and extracted core |
 
 "Extracted core" means the rectifier, limiter, trim divider and bias from their layouts with the
 other three blocks as schematics, and "extracted bias" the same for the bias alone. "Extracted"
 means every block of the bench is drawn. The ready-time, power-up peak and power-good rows beyond
 the specification's own are this project's rows in `signoff/cumora.toml`. The bias figure is 0 us
 because the bias current is already within 10 % of its final value when VDDR passes 2.0 V.
+The model rows compare the settled VDDR of the envelope model, fitted at that corner from block
+runs, with that of the transistors (see the datasheet). The ratio bench reads VDDR before it has
+fully settled, so its ratio is about 0.5 % low (0.766 settled at tt in the model bench).
 ngspice drops the temperature coefficient of res_xhigh_po, so the trim divider's drift is not
 simulated. Both of its strings are of that material, so its ratio does not move to first order.
 
@@ -84,8 +88,8 @@ simulated. Both of its strings are of that material, so its ratio does not move 
 
 Each drawn block has its own configuration of kind analog, with zero DRC errors in the PDK's
 KLayout deck and in Magic's full rules, an LVS match, and one row simulated on its extraction.
-The figures come from `signoff run` of each configuration on 2026-12-20 at commit 0bdb04a, each
-ending in SIGNOFF PASS. The bias block is drawn so that the limiter's row runs with its real bias,
+The figures come from `signoff run` of each configuration in .ci/run on a fresh clone at commit
+24a340a on 2026-12-20, each ending in SIGNOFF PASS. The bias block is drawn so that the limiter's row runs with its real bias,
 and is checked in the limiter's configuration.
 
 | Block | Row | Specification | tt | ss_cold | ff_hot | Area |
@@ -138,8 +142,12 @@ Two commands do the whole set-up on a new machine:
 
 ```
 make typical    # installs the Python packages, draws and extracts the layouts, runs the whole macro at typical
-make test       # installs the Python packages, runs pytest, draws the layouts, then signoff run on each configuration
+make test       # installs the Python packages, compiles the model, runs pytest, draws the layouts, then signoff run on each configuration
 ```
+
+.ci/run installs make and rsync, checks for the tools above and runs `make test`. On a fresh clone
+at commit 24a340a it took 17.5 minutes on eight cores (104 CPU minutes), of which the model bench,
+about 10 minutes a corner, was the longest single run.
 
 `signoff sim signoff/cumora.toml BENCH --corner tt` runs one bench while designing. `make layout`
 writes build/gds/ and the merged netlists in build/netlist/, and `make model` compiles the envelope
