@@ -1,12 +1,11 @@
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from cumora import model
+from cumora import model, source_commit
 from cumora.raw import Garbled, read as read_raw
 
 BURST = 1.1e-3  # A, the average of the biphasic stimulation pattern
@@ -160,10 +159,7 @@ def main(argv=None):
     except (model.Failed, Garbled, OSError) as error:
         sys.exit(f"burst: {error}")
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
-    changed = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], capture_output=True, text=True).stdout.strip()
-    commit += " with uncommitted changes" if changed else ""
-    met = write_record(rows, time, waves, figures, options.fit, commit, options.document)
+    met = write_record(rows, time, waves, figures, options.fit, source_commit(SOURCES), options.document)
     plot(time, waves, options.png)
     print(f"wrote {options.document} and {options.png}")
     if not met:

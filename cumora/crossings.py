@@ -8,6 +8,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from cumora import source_commit
+
 PLAN = Path("crossings/plan.toml")
 OUT = Path("build/crossings")
 DOC = Path("doc/crossings.rst")
@@ -135,9 +137,7 @@ def main():
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         codes = list(pool.map(lambda job: simulate(job, 2 if job[3] else 1), work))
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
-    dirty = " with uncommitted changes" if subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True).stdout.strip() else ""
-    lines = [HEADER, f"Made on {datetime.date.today()} from commit {commit}{dirty}.", ""]
+    lines = [HEADER, f"Made on {datetime.date.today()} from commit {source_commit()}.", ""]
     for job, code in zip(work, codes):
         lines += section(job, code)
     DOC.write_text("\n".join(lines))

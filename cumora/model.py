@@ -349,10 +349,9 @@ def prelude(title, header, netlist):
 
 def macro(folder, name, header, netlist, amplitude, load, start_vddr, stop):
     """Settled VDDR, its drift over the last window and the input peak of the macro on the link."""
-    window = SETTLE_WINDOW
     text = prelude(f"Macro at a {amplitude:.4g} V source amplitude", header, netlist) + MACRO.format(
         amplitude=f"{amplitude:.5g}", load=load, root=ROOT, start_vddr=f"{start_vddr:.4g}", start_tap=f"{start_vddr * TAP:.4g}",
-        before=stop - 2 * window, start=stop - window, stop=stop, raw=f"{name}.raw")
+        before=stop - 2 * SETTLE_WINDOW, start=stop - SETTLE_WINDOW, stop=stop, raw=f"{name}.raw")
     settled, before, peak = numbers(simulate(folder, name, text), "settled", 3, name)[-1]
     return settled, settled - before, peak
 
@@ -365,11 +364,11 @@ def transistor_nominal(folder, header, netlist, parameters):
     """
     amplitude, offset = START_AMPLITUDE, 0.0
     for run in range(NOMINAL_RUNS):
-        start = envelope(folder, "start_nominal", parameters, amplitude, LOAD, stop=1000, start=900) + offset
-        vddr, drift, peak = macro(folder, f"transistor_nominal_{run}", header, netlist, amplitude, LOAD, start, NOMINAL_STOP)
+        predicted = envelope(folder, "start_nominal", parameters, amplitude, LOAD, stop=1000, start=900)
+        vddr, drift, peak = macro(folder, f"transistor_nominal_{run}", header, netlist, amplitude, LOAD, predicted + offset, NOMINAL_STOP)
         if abs(peak - CARRIER_PEAK) <= 0.01 * CARRIER_PEAK and abs(drift) < 2e-3:
             return amplitude, vddr, peak
-        offset = vddr - start + offset
+        offset = vddr - predicted
         amplitude *= CARRIER_PEAK / peak
     raise Failed(f"after {NOMINAL_RUNS} runs the input peak is {peak:.4g} V and VDDR drifts {drift * 1e3:.3g} mV over {SETTLE_WINDOW} us")
 
