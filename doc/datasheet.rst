@@ -11,7 +11,7 @@ built on SKY130 with 5 V (g5v0d10v5) devices, res_xhigh_po, res_high_po and MIM 
 
 The rectifier is the part that sets the design apart. Each diode-connected PMOS sits in its own
 n-well, tied to VDDR only through a res_high_po resistor, so its body diode does not conduct and
-the drop from the coil to VDDR stays near one threshold voltage at microamp quiescent current.
+the charging current flows through the channel and not through the body diode.
 
 Block diagram
 -------------
@@ -575,9 +575,9 @@ Layout
 The rectifier, the limiter, the trim divider and the bias are drawn by one klayout.db script each
 (layout/). Each is clean in the PDK's KLayout DRC deck and in Magic's full rules and matches its
 schematic in LVS, in the block's own configuration (signoff/rectifier.toml, limiter.toml and
-trimdiv.toml, the bias checked with the limiter). The LDO, its divider and the power-good
-comparator are not drawn yet and are simulated from their schematics with junction areas and
-estimated wire loads.
+trimdiv.toml, the bias checked with the limiter), and the areas below are those of run B. The LDO,
+its divider and the power-good comparator are not drawn yet and are simulated from their schematics
+with junction areas and estimated wire loads.
 
 .. list-table::
    :header-rows: 1
