@@ -121,8 +121,20 @@ def test_missing_raw(tmp_path):
 
 
 # COMPILED MODEL
-@pytest.mark.skipif(not model.OSDI.is_file(), reason="run make model first")
-def test_compiled_model_draws_what_the_fit_computes(tmp_path):
+@pytest.fixture(scope="module")
+def compiled(tmp_path_factory):
+    """The model compiled from source here, so that the test never depends on an earlier build."""
+    osdi = tmp_path_factory.mktemp("model") / "cumora.osdi"
+    try:
+        done = subprocess.run(["openvaf", str(ROOT / "model" / "cumora.va"), "-o", str(osdi)],
+                              capture_output=True, text=True)
+    except FileNotFoundError:
+        pytest.fail("openvaf is not on PATH, so the compiled model can't be tested")
+    assert done.returncode == 0 and osdi.is_file(), f"openvaf failed:\n{done.stdout}{done.stderr}"
+    return osdi
+
+
+def test_compiled_model_draws_what_the_fit_computes(tmp_path, compiled):
     # VOUT held above v_reg, so the LDO passes nothing
     parameters = {**RECTIFIER, **SHUNT, **QUIESCENT, "v_reg": 1.8, "r_out": 20, "r_on": 25, "k_adapt": 0.0,
                   "v_rise": 1.72, "v_fall": 1.68}
@@ -139,7 +151,7 @@ vout vout 0 1.85
 nenv amp vddr vout pgood 0 envelope
 .model envelope cumora_envelope {model.card(parameters)}
 .control
-pre_osdi {model.OSDI}
+pre_osdi {compiled}
 {chr(10).join(lines)}
 .endc
 .end
