@@ -5,7 +5,7 @@ LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/shapes.py,
 NETLISTS := $(patsubst %,build/netlist/%.spice,rectifier limiter trimdiv bias)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup typical test pytest model layout curves plots signoff crossings burst lock clean
+.PHONY: setup typical test pytest model rtl layout curves plots signoff crossings burst lock clean
 
 # SET-UP
 setup:
@@ -21,6 +21,13 @@ model: build/model/cumora.osdi
 build/model/cumora.osdi: model/cumora.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# PACKET LOGIC
+rtl: build/rtl/packet.vvp
+
+build/rtl/packet.vvp: benches/packet_cosim.sv rtl/packet.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ benches/packet_cosim.sv rtl/packet.sv
 
 # LAYOUT
 layout: $(LAYOUTS) $(NETLISTS)
