@@ -1,127 +1,15 @@
-import os
-
 import klayout.db as db
 
-LAYERS = {
-    "nwell": (64, 20),
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "polyres": (66, 13),
-    "licon": (66, 44),
-    "li": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "via1": (68, 44),
-    "met2": (69, 20),
-    "via2": (69, 44),
-    "met3": (70, 20),
-    "hvi": (75, 20),
-    "rpm": (86, 20),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-    "npc": (95, 20),
-    "hvntm": (125, 20),
-}
-LABELS = {"met2": (69, 5), "met3": (70, 5)}
+from shapes import contacts, cuts, fingers, frame, gate_bar, grow, label, metal_ring, rect, regions, start, write
 
 # The RFN half is drawn at x > 0 and mirrored about x = 0 for the RFP half.
-half = {name: db.Region() for name in LAYERS}
-full = {name: db.Region() for name in LAYERS}
-
-
-def nm(value):
-    return int(round(value * 1000))
-
-
-def box(x1, y1, x2, y2):
-    return db.Region(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
-
-
-def rect(layer, x1, y1, x2, y2, into=half):
-    into[layer] += box(x1, y1, x2, y2)
-
-
-def frame(layer, outer, inner):
-    half[layer] += box(*outer) - box(*inner)
-
-
-def grow(corners, margin):
-    x1, y1, x2, y2 = corners
-    return (x1 - margin, y1 - margin, x2 + margin, y2 + margin)
-
-
-# square cuts centred in a box, on the 5 nm grid
-def cuts(layer, x1, y1, x2, y2, size, space, into=half):
-    left, bottom, right, top = nm(x1), nm(y1), nm(x2), nm(y2)
-    side, pitch = nm(size), nm(size + space)
-    columns = (right - left - side) // pitch + 1
-    rows = (top - bottom - side) // pitch + 1
-    if columns < 1 or rows < 1:
-        return
-    x0 = left + (right - left - side - (columns - 1) * pitch) // 10 * 5
-    y0 = bottom + (top - bottom - side - (rows - 1) * pitch) // 10 * 5
-    for column in range(columns):
-        for row in range(rows):
-            x, y = x0 + column * pitch, y0 + row * pitch
-            into[layer].insert(db.Box(x, y, x + side, y + side))
-
-
-def contacts(x1, y1, x2, y2):
-    cuts("licon", x1, y1, x2, y2, 0.17, 0.19)
-    cuts("mcon", x1, y1, x2, y2, 0.17, 0.19)
-
-
-def vias(x1, y1, x2, y2):
-    cuts("via1", x1, y1, x2, y2, 0.15, 0.17)
-
-
-def vias2(x1, y1, x2, y2, into=half):
-    cuts("via2", x1, y1, x2, y2, 0.2, 0.2, into)
-
-
-# contacted tap ring, 0.41 um wide, outside an inner box
-def tap_ring(inner, implant):
-    outer = grow(inner, 0.41)
-    for layer in ("tap", "li", "met1"):
-        frame(layer, outer, inner)
-    frame(implant, grow(outer, 0.125), grow(inner, -0.125))
-    x1, y1, x2, y2 = inner
-    for bottom, top in ((outer[1], y1), (y2, outer[3])):
-        contacts(outer[0] + 0.12, bottom + 0.12, outer[2] - 0.12, top - 0.12)
-    for left, right in ((outer[0], x1), (x2, outer[2])):
-        contacts(left + 0.12, y1 + 0.2, right - 0.12, y2 - 0.2)
-    return outer
-
-
-# finger row, source and drain strips at a 0.79 um pitch
-def fingers(x0, y0, width, count, gate_bottom, gate_top):
-    strips = [x0 + index * 0.79 for index in range(count + 1)]
-    for x in strips:
-        contacts(x + 0.06, y0 + 0.1, x + 0.23, y0 + width - 0.1)
-        rect("li", x + 0.06, y0 + 0.02, x + 0.23, y0 + width - 0.02)
-        rect("met1", x + 0.015, y0 + 0.04, x + 0.275, y0 + width - 0.04)
-    for x in strips[:-1]:
-        rect("poly", x + 0.29, gate_bottom, x + 0.79, gate_top)
-    rect("diff", x0, y0, strips[-1] + 0.29, y0 + width)
-    return strips
-
-
-# poly bar joining the gates, contacted over each gate
-def gate_bar(gates, y1):
-    x1, x2 = gates[0], gates[-1] + 0.5
-    rect("poly", x1, y1, x2, y1 + 0.37)
-    rect("npc", x1, y1, x2, y1 + 0.37)
-    rect("li", x1, y1 + 0.02, x2, y1 + 0.35)
-    rect("met1", x1, y1 - 0.03, x2, y1 + 0.4)
-    for x in gates:
-        contacts(x, y1 + 0.1, x + 0.5, y1 + 0.27)
+start("rectifier")
 
 
 def strap_vias(strips, y1, y2, count):
     middle, span = (y1 + y2) / 2, count * 0.32 - 0.17
     for x in strips:
-        vias(x + 0.055, middle - span / 2, x + 0.235, middle + span / 2)
+        cuts("via1", x - 0.09, middle - span / 2, x + 0.09, middle + span / 2, 0.15, 0.32)
 
 
 # PMOS DIODES
@@ -132,9 +20,9 @@ group_length = 25 * 0.79 + 0.29
 pmos_strips, pmos_gates, tap_strips = [], [], []
 for group in range(4):
     x0 = pmos_x0 + group * (group_length + 1.21)
-    strips = fingers(x0, 0.0, pmos_width, 25, -0.2, pmos_width + 0.43)
+    strips, gates = fingers(x0, 0.0, pmos_width, 25, -0.2, pmos_width + 0.43)
     pmos_strips += strips
-    pmos_gates += [x + 0.29 for x in strips[:-1]]
+    pmos_gates += gates
     rect("psdm", x0 - 0.125, -0.125, x0 + group_length + 0.125, pmos_width + 0.125)
     if group < 3:
         tap_strips.append(x0 + group_length + 0.4)
@@ -145,19 +33,19 @@ drain_strips = pmos_strips[1::2]
 
 # FLOATING WELL
 # The n+ ring and strips are the well's only tap, and they belong to the resistor node.
-well_ring = tap_ring((pmos_x0 - 0.5, -0.7, pmos_x1 + 0.5, pmos_width + 1.3), "nsdm")
+well_ring = metal_ring((pmos_x0 - 0.5, -0.7, pmos_x1 + 0.5, pmos_width + 1.3), "nsdm")
 for x in tap_strips:
     rect("tap", x, -0.7, x + 0.41, pmos_width)
     rect("nsdm", x - 0.125, -0.7, x + 0.535, pmos_width + 0.125)
     rect("li", x + 0.12, -0.7, x + 0.29, pmos_width - 0.04)
-    cuts("licon", x + 0.12, 0.0, x + 0.29, pmos_width - 0.12, 0.17, 0.19)
+    cuts("licon", x + 0.12, 0.0, x + 0.29, pmos_width - 0.12, 0.17, 0.36)
 well = grow(well_ring, 0.33)
 rect("nwell", *well)
 
 # GUARD RINGS
 # A p+ ring on VSS round each floating well, and an n-well ring on VDDR round both of them,
 # which collects carriers from the vertical PNP before they reach the switches.
-guard = tap_ring(grow(well, 0.47), "psdm")
+guard = metal_ring(grow(well, 0.47), "psdm")
 ring_x, ring_bottom, ring_top = guard[2] + 1.2, guard[1] - 1.2, guard[3] + 1.2
 frame("nwell", (0.0, ring_bottom - 1.07, ring_x + 1.07, ring_top + 1.07), (0.0, ring_bottom, ring_x, ring_top))
 ring_tap = (0.0, ring_bottom - 0.74, ring_x + 0.74, ring_top + 0.74)
@@ -171,14 +59,13 @@ contacts(ring_x + 0.45, ring_bottom + 0.2, ring_x + 0.62, ring_top - 0.2)
 
 # NMOS SWITCHES
 nmos_x0, nmos_y0, nmos_width = 58.0, -31.2, 25.0
-nmos_strips = fingers(nmos_x0, nmos_y0, nmos_width, 40, nmos_y0 - 0.43, nmos_y0 + nmos_width + 0.2)
-nmos_x1 = nmos_strips[-1] + 0.29
-nmos_gates = [x + 0.29 for x in nmos_strips[:-1]]
+nmos_strips, nmos_gates = fingers(nmos_x0, nmos_y0, nmos_width, 40, nmos_y0 - 0.43, nmos_y0 + nmos_width + 0.2)
+nmos_x1 = nmos_strips[-1] + 0.145
 gate_y = nmos_y0 - 0.8
 gate_bar(nmos_gates, gate_y)
 rect("nsdm", nmos_x0 - 0.125, nmos_y0 - 0.125, nmos_x1 + 0.125, nmos_y0 + nmos_width + 0.125)
 rect("hvntm", nmos_x0 - 0.185, nmos_y0 - 0.185, nmos_x1 + 0.185, nmos_y0 + nmos_width + 0.185)
-body = tap_ring((nmos_x0 - 0.5, gate_y - 0.5, nmos_x1 + 0.5, nmos_y0 + nmos_width + 0.7), "psdm")
+body = metal_ring((nmos_x0 - 0.5, gate_y - 0.5, nmos_x1 + 0.5, nmos_y0 + nmos_width + 0.7), "psdm")
 
 # WELL RESISTOR
 # res_high_po, w = 0.69, l = 20 between the contact heads
@@ -193,7 +80,7 @@ for head in (res_y, res_y + 22.0):
     rect("li", res_x - 0.345, head, res_x + 0.345, head + 2.16)
     rect("met1", res_x - 0.295, head + 0.03, res_x + 0.295, head + 2.13)
     for x in (res_x - 0.265, res_x + 0.095):
-        cuts("mcon", x, head + 0.095, x + 0.17, head + 2.065, 0.17, 0.19)
+        cuts("mcon", x, head + 0.095, x + 0.17, head + 2.065, 0.17, 0.36)
 
 # PMOS STRAPS
 # The RF and VDDR wires carry the 28 mA peak of power-up (18 mA peaks at the 8 V clamp).
@@ -204,96 +91,85 @@ spine_x = (95.0, 101.0)
 rf_straps = [(0.0, 4.5), (10.2, 14.7), (20.4, 24.9)]
 vddr_straps = [(5.1, 9.6), (15.3, 19.8), (25.5, pmos_width + 2.0)]
 for y1, y2 in rf_straps:
-    rect("met2", source_strips[0] - 0.05, y1, spine_x[1], y2)
+    rect("met2", source_strips[0] - 0.195, y1, spine_x[1], y2)
     strap_vias(source_strips, y1, y2, 3)
-    vias2(spine_x[0] + 0.1, y1 + 0.1, spine_x[1] - 0.1, y2 - 0.1)
+    cuts("via2", spine_x[0] + 0.1, y1 + 0.1, spine_x[1] - 0.1, y2 - 0.1, 0.2, 0.4)
 for y1, y2 in vddr_straps:
-    rect("met2", 0.0, y1, drain_strips[-1] + 0.34, y2)
+    rect("met2", 0.0, y1, drain_strips[-1] + 0.195, y2)
     strap_vias(drain_strips, y1, min(y2, pmos_width), 3)
-    vias2(0.1, y1 + 0.1, 2.9, min(y2, pmos_width) - 0.1)
+    cuts("via2", 0.1, y1 + 0.1, 2.9, min(y2, pmos_width) - 0.1, 0.2, 0.4)
 rect("met2", 0.0, -0.2, 3.0, pmos_width + 2.0)
 for x in range(6, 88, 2):
-    vias(x, pmos_width + 0.54, x + 0.15, pmos_width + 0.69)
+    cuts("via1", x, pmos_width + 0.54, x + 0.15, pmos_width + 0.69, 0.15, 0.32)
 
 # VDDR SPINE
 # 6 um of met3 across the axis, 28 mA against 40 mA at 6.8 mA/um
 rect("met3", 0.0, -0.2, 3.0, ring_top + 2.5)
-vias(0.1, ring_top + 0.45, 2.9, ring_top + 0.62)
+cuts("via1", 0.1, ring_top + 0.45, 2.9, ring_top + 0.62, 0.15, 0.32)
 rect("met2", 0.0, ring_top + 0.2, 3.0, ring_top + 0.87)
-vias2(0.1, ring_top + 0.25, 2.9, ring_top + 0.82)
-vias(res_x - 0.075, res_y + 22.3, res_x + 0.075, res_y + 23.9)
+cuts("via2", 0.1, ring_top + 0.25, 2.9, ring_top + 0.82, 0.2, 0.4)
+cuts("via1", res_x - 0.075, res_y + 22.3, res_x + 0.075, res_y + 23.9, 0.15, 0.32)
 
 # WELL TIE
 # resistor's lower head to the ring's bottom side, below the straps
 rect("met2", res_x - 0.4, -1.6, 8.0, -0.6)
-vias(res_x - 0.075, -1.5, res_x + 0.075, -0.7)
-vias(well_ring[0] + 0.13, well_ring[1] + 0.13, 8.0 - 0.1, well_ring[1] + 0.28)
+cuts("via1", res_x - 0.075, -1.5, res_x + 0.075, -0.7, 0.15, 0.32)
+cuts("via1", well_ring[0] + 0.13, well_ring[1] + 0.13, 8.0 - 0.1, well_ring[1] + 0.28, 0.15, 0.32)
 
 # NMOS STRAPS
 # Each RF strap takes half of the peak, 14 mA in 5.65 um against 15.8 mA.
 nmos_rf = [(-24.75, -19.1), (-11.85, -6.2)]
 nmos_vss = [(-31.2, -25.55), (-18.3, -12.65)]
 for y1, y2 in nmos_rf:
-    rect("met2", nmos_strips[1] - 0.05, y1, spine_x[1], y2)
+    rect("met2", nmos_strips[1] - 0.195, y1, spine_x[1], y2)
     strap_vias(nmos_strips[1::2], y1, y2, 4)
-    vias2(spine_x[0] + 0.1, y1 + 0.1, spine_x[1] - 0.1, y2 - 0.1)
+    cuts("via2", spine_x[0] + 0.1, y1 + 0.1, spine_x[1] - 0.1, y2 - 0.1, 0.2, 0.4)
 for y1, y2 in nmos_vss:
     rect("met2", body[0], y1, body[2], y2)
     strap_vias(nmos_strips[0::2], y1, y2, 4)
-    vias(body[0] + 0.13, y1 + 0.1, body[0] + 0.28, y2 - 0.1)
-    vias(body[2] - 0.28, y1 + 0.1, body[2] - 0.13, y2 - 0.1)
-    vias2(nmos_x0 + 0.1, y1 + 0.1, nmos_x1 - 0.1, y2 - 0.1)
+    cuts("via1", body[0] + 0.13, y1 + 0.1, body[0] + 0.28, y2 - 0.1, 0.15, 0.32)
+    cuts("via1", body[2] - 0.28, y1 + 0.1, body[2] - 0.13, y2 - 0.1, 0.15, 0.32)
+    cuts("via2", nmos_x0 + 0.1, y1 + 0.1, nmos_x1 - 0.1, y2 - 0.1, 0.2, 0.4)
 
 # VSS
 rect("met3", 0.0, nmos_y0, nmos_x1, nmos_y0 + nmos_width)
 for x in (62.0, 72.0, 82.0):
     rect("met2", x, body[3] - 0.46, x + 2.0, guard[1] + 0.46)
-    vias(x + 0.1, body[3] - 0.28, x + 1.9, body[3] - 0.13)
-    vias(x + 0.1, guard[1] + 0.13, x + 1.9, guard[1] + 0.28)
+    cuts("via1", x + 0.1, body[3] - 0.28, x + 1.9, body[3] - 0.13, 0.15, 0.32)
+    cuts("via1", x + 0.1, guard[1] + 0.13, x + 1.9, guard[1] + 0.28, 0.15, 0.32)
 
 # RF SPINE
 # 6 um of met3, 28 mA against 40 mA
 rect("met3", spine_x[0], -36.0, spine_x[1], rf_straps[-1][1])
 
 # SWITCH GATES
-rect("met2", nmos_gates[0], gate_y - 0.25, nmos_gates[-1] + 0.5, gate_y + 0.45)
-vias(nmos_gates[0] + 0.1, gate_y + 0.11, nmos_gates[-1] + 0.4, gate_y + 0.26)
+rect("met2", nmos_gates[0] - 0.25, gate_y - 0.25, nmos_gates[-1] + 0.25, gate_y + 0.45)
+cuts("via1", nmos_gates[0] - 0.15, gate_y + 0.11, nmos_gates[-1] + 0.15, gate_y + 0.26, 0.15, 0.32)
 
 # MIRROR
-for name in LAYERS:
-    full[name] += half[name] + half[name].transformed(db.Trans(db.Trans.M90))
+for name, region in regions.items():
+    regions[name] = region + region.transformed(db.Trans(db.Trans.M90))
 
 # CROSS-COUPLING
 # Each switch gate reaches the far RF spine on its own met3 line below the row.
 stub_x = (72.0, 75.0)
-rect("met2", stub_x[0], -36.0, stub_x[1], gate_y, into=full)
-vias2(stub_x[0] + 0.1, -35.9, stub_x[1] - 0.1, -34.1, into=full)
-rect("met3", -spine_x[1], -36.0, stub_x[1], -34.0, into=full)
-rect("met2", -stub_x[1], -39.5, -stub_x[0], gate_y, into=full)
-vias2(-stub_x[1] + 0.1, -39.4, -stub_x[0] - 0.1, -37.6, into=full)
-rect("met3", -stub_x[1], -39.5, spine_x[1], -37.5, into=full)
-rect("met3", spine_x[0], -39.5, spine_x[1], -36.0, into=full)
+rect("met2", stub_x[0], -36.0, stub_x[1], gate_y)
+cuts("via2", stub_x[0] + 0.1, -35.9, stub_x[1] - 0.1, -34.1, 0.2, 0.4)
+rect("met3", -spine_x[1], -36.0, stub_x[1], -34.0)
+rect("met2", -stub_x[1], -39.5, -stub_x[0], gate_y)
+cuts("via2", -stub_x[1] + 0.1, -39.4, -stub_x[0] - 0.1, -37.6, 0.2, 0.4)
+rect("met3", -stub_x[1], -39.5, spine_x[1], -37.5)
+rect("met3", spine_x[0], -39.5, spine_x[1], -36.0)
 
 # THICK OXIDE
-rect("hvi", -ring_x - 1.6, body[1] - 0.6, ring_x + 1.6, ring_top + 1.6, into=full)
+rect("hvi", -ring_x - 1.6, body[1] - 0.6, ring_x + 1.6, ring_top + 1.6)
 
-# OUTPUT
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("rectifier")
-for name, (number, datatype) in LAYERS.items():
-    top.shapes(layout.layer(number, datatype)).insert(full[name].merged())
+# PORTS
+label("met3_label", "RFP", -(spine_x[0] + spine_x[1]) / 2, 10.0)
+label("met3_label", "RFN", (spine_x[0] + spine_x[1]) / 2, 10.0)
+label("met3_label", "VDDR", 0.0, ring_top + 2.0)
+label("met2_label", "WELLP", -5.0, -1.1)
+label("met2_label", "WELLN", 5.0, -1.1)
+label("met3_label", "VSS", 0.0, nmos_y0 + nmos_width / 2)
 
-ports = [
-    ("met3", "RFP", -(spine_x[0] + spine_x[1]) / 2, 10.0),
-    ("met3", "RFN", (spine_x[0] + spine_x[1]) / 2, 10.0),
-    ("met3", "VDDR", 0.0, ring_top + 2.0),
-    ("met2", "WELLP", -5.0, -1.1),
-    ("met2", "WELLN", 5.0, -1.1),
-    ("met3", "VSS", 0.0, nmos_y0 + nmos_width / 2),
-]
-for layer, name, x, y in ports:
-    top.shapes(layout.layer(*LABELS[layer])).insert(db.Text(name, db.Trans(nm(x), nm(y))))
-
-os.makedirs("build/gds", exist_ok=True)
-layout.write("build/gds/rectifier.gds")
+write("build/gds/rectifier.gds")
