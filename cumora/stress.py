@@ -43,12 +43,20 @@ def read_listing(path):
     return devices
 
 
-def stress(devices, nodes, under=None):
-    """(largest voltage between two terminals of one device, that device, its two nodes, the time index)."""
+def stress(devices, nodes, under=None, kind=None):
+    """(largest voltage between two terminals of one device, that device, its two nodes, the time index).
+
+    under keeps the devices inside one top-level instance, and kind those whose element name (which
+    ends with the kit device's name once flattened) matches a regular expression.
+    """
     if under:
         devices = [(name, pins) for name, pins in devices if name.split(".")[1:2] == [under.lower()]]
         if not devices:
             raise Garbled(f"no device lies inside the instance {under}")
+    if kind:
+        devices = [(name, pins) for name, pins in devices if re.search(kind, name.split(".")[-1], re.I)]
+        if not devices:
+            raise Garbled(f"no device matches {kind}")
     length = len(next(iter(nodes.values())))
     worst = (-1.0, None, None, None, 0)
     for name, pins in devices:
@@ -70,17 +78,19 @@ def main(argv=None):
     parser.add_argument("--raw", required=True, help="binary raw file of the run")
     parser.add_argument("--listing", required=True, help="output of 'listing e'")
     parser.add_argument("--under", help="only devices inside this top-level instance, e.g. xdut")
+    parser.add_argument("--kind", help="only devices whose name matches this expression, e.g. fet_01v8")
+    parser.add_argument("--name", default="vterm_max", help="name of the printed figure")
     options = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
     try:
         time, nodes = read_raw(folder / options.raw)
         devices = read_listing(folder / options.listing)
-        volts, name, high, low, step = stress(devices, nodes, options.under)
+        volts, name, high, low, step = stress(devices, nodes, options.under, options.kind)
     except (OSError, Garbled) as error:
         sys.exit(f"stress: {error}")
 
-    print(f"vterm_max = {volts:.6g}")
+    print(f"{options.name} = {volts:.6g}")
     print(f"worst device {name}, from {high} to {low}, {volts:.4g} V at {time[step] * 1e6:.4g} us")
 
 

@@ -90,3 +90,19 @@ def test_empty_instance(tmp_path):
     simulate(tmp_path, "stress_worst_first.sp")
     done = run_stress(tmp_path, "--under", "xabsent")
     assert done.returncode != 0 and "xabsent" in done.stderr
+
+
+def test_kind_keeps_matching_devices(case):
+    # r3 sees 1 V, r1 5 V and r2 3 V
+    done = run_stress(case[0], "--under", "xdut", "--kind", "^r[23]$", "--name", "vterm18_max")
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert lines[0].startswith("vterm18_max = ")
+    assert float(lines[0].split("=")[1]) == pytest.approx(3.0, abs=1e-3)
+    assert "r.xdut.r2" in lines[1]
+
+
+def test_kind_matching_nothing(tmp_path):
+    simulate(tmp_path, "stress_worst_first.sp")
+    done = run_stress(tmp_path, "--kind", "fet_01v8")
+    assert done.returncode != 0 and "no device matches fet_01v8" in done.stderr
