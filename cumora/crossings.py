@@ -22,9 +22,10 @@ HEADER = """\
 Crossings and mismatch at the corners
 =====================================
 
-We ran each block's shortest testbench once at the crossings of the specification's ranges, and the
-testbenches of the rows with samples with their 30 mismatch samples at ss_cold and ff_hot. These
-runs are outside CI. Every row that a run judged is listed with the corner, the worst figure and
+We ran each block's shortest testbench once at the crossings of the specification's ranges, the
+testbenches of the rows with samples with their 30 mismatch samples at ss_cold and ff_hot, and the
+whole-chip packets at -20 dBm and with the 8 V carrier at ss_cold and ff_hot. These runs are outside
+CI. Every row that a run judged is listed with the corner, the worst figure and
 the status that ``signoff sim`` gave it, failures included. A run that gave no table is listed as
 not run, with its log.
 
@@ -62,6 +63,7 @@ not run, with its log.
      - -20 C
      - 2.2 V
 
+The receiver's configuration has the same ss_cold and ff_hot, with VOUT at 1.746 and 1.854 V.
 Benches that force VDDR use the corner's VDDR. Those that make VDDR from the carrier, and rows
 with their own ``at`` values, ignore it, as in sign-off.
 """
