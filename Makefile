@@ -11,9 +11,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# WHOLE MACRO AT TYPICAL
-typical: setup layout
+# WHOLE CHIP AT TYPICAL
+# The power path's start-up, then a packet received by the whole chip.
+typical: setup layout rtl
 	$(SIGNOFF) sim signoff/cumora.toml powerup --corner tt
+	$(SIGNOFF) sim signoff/receiver.toml rx_packet --corner tt --out build/typical
 
 # ENVELOPE MODEL
 model: build/model/cumora.osdi
@@ -50,16 +52,28 @@ build/netlist/%.spice: build/gds/%.gds cells/%.spice $$(EXTRACT_CONFIG) cumora/e
 	mv $@.part $@
 
 # TESTS AND SIGN-OFF
-test: setup model pytest layout signoff
+# The receiver's configuration starts first, in the background, once the layouts and the logic are
+# built, because its whole-chip packets are the longest runs; pytest and the other configurations
+# run beside it. Its log is printed once the others are done.
+test: setup model rtl layout
+	$(MAKE) --no-print-directory signoff WITH_PYTEST=1
 
 pytest: model
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	@for config in $(CONFIGS); do \
+signoff: rtl layout
+	@mkdir -p build
+	@$(SIGNOFF) run signoff/receiver.toml > build/receiver.log 2>&1 & receiver=$$!; \
+	status=0; \
+	$(if $(WITH_PYTEST),$(PYTHON) -m pytest -q tests || status=1;) \
+	for config in $(filter-out signoff/receiver.toml,$(CONFIGS)); do \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	wait $$receiver || status=1; \
+	echo "== $(SIGNOFF) run signoff/receiver.toml"; \
+	cat build/receiver.log; \
+	exit $$status
 
 # PLOTS FOR THE DOCUMENTS
 # curves runs the model bench and the power-up at tt and the transfer sweep on their netlists.
