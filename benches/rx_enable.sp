@@ -42,14 +42,15 @@ set num_threads=1
 * XSPICE lowers trtol from 7 to 1 for the whole circuit once a code model is present, which more than
 * doubles the power path's steps. The default is kept, as in the power path's own benches.
 set xtrtol=7
-tran 20n 420u 0 10n
+tran 20n 470u 0 10n
 
 * PULSES
 * WAKE and ERROR each last one 1 us clock, so a pulse adds 1 us times VOUT to their integrals.
-* The run ends at least 240 us after the framing opens, which is longer than a whole packet.
-meas tran wake_area integ v(wake) from=0 to=420u
-meas tran error_area integ v(error) from=0 to=420u
-meas tran vout_end avg v(vout) from=400u to=420u
+* The run ends at least 240 us after the framing opens, more than two bytes, so a false start bit
+* would have ended in ERROR.
+meas tran wake_area integ v(wake) from=0 to=470u
+meas tran error_area integ v(error) from=0 to=470u
+meas tran vout_end avg v(vout) from=450u to=470u
 let pulses = floor((wake_area + error_area) / (vout_end * 1u) + 0.5)
 meas tran t_open when v(settle2)=0.9 fall=1
 let t_open_us = t_open * 1e6

@@ -4,8 +4,13 @@
 * IDET flows through a copy of the followers (xa) and the tail reference (xb), so the followers' sources
 * sit at xb's gate voltage and the tails stay saturated. The top of the stack (IBIAS) is the gate bias.
 * xa and the followers sit in deep n-wells with their p-wells tied to their sources.
-xa IBIAS IBIAS nb nb sky130_fd_pr__nfet_01v8_lvt w=1.14 l=1 ad=0.331 as=0.331 pd=2.86 ps=2.86 $ the followers' current density at 0.25 uA
-xb nb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The stack is twelve units for the 3 uA of IDET, each at the followers' current density. The
+* replica's capacitor follows the process and the board's DC block does not, so while the gate bias
+* charges, the two gates differ by the charging current times 100 kOhm times that share (14 mV at
+* ss_cold); 3 uA ends the charging within about 50 us of RXEN, before SETTLE1 releases the amplifier.
+* m shares one mismatch draw, which is common to both gates.
+xa IBIAS IBIAS nb nb sky130_fd_pr__nfet_01v8_lvt w=1.14 l=1 ad=0.331 as=0.331 pd=2.86 ps=2.86 m=12 $ the followers' current density at 0.25 uA a unit
+xb nb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12
 
 * GATE BIAS RESISTORS
 * Each gate reaches the stack through 100 kOhm into about 22.3 pF: the board's DC-blocking capacitor and
@@ -22,7 +27,7 @@ xcr vr VSS sky130_fd_pr__cap_mim_m3_1 w=105.5 l=105.5 $ 22.3 pF, the board's 22 
 
 * DETECTOR AND REPLICA
 * With the p-well on the source, the gate faces only the source and VOUT. At -20 dBm the gate swings
-* 0.83 V peak through the board match at tt (rx_stress). No body effect also raises the detector's
+* about 0.8 V peak through the board match at tt (rx_stress). No body effect also raises the detector's
 * gain by n.
 xdp VOUT RXIN ENVP ENVP sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 17 fF of gate; lvt for its low flicker noise
 xdn VOUT vr ENVN ENVN sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

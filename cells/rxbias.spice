@@ -28,7 +28,9 @@ xyn2 y rxenb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1
 xs2 vp y vn VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ from the mirror diode into xn1
 
 * OUTPUTS
-xod IDET vp VOUT VOUT sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* IDET is twelve times the others, 3 uA: it charges the detector's gate bias, 44.6 pF through
+* 100 kOhm, within about 50 us of RXEN rising at ss_cold (0.25 uA took 450 us).
+xod IDET vp VOUT VOUT sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
 xoa IAMP vp VOUT VOUT sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xos ISLC vp VOUT VOUT sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xoc ICLK vp VOUT VOUT sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

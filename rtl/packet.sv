@@ -51,7 +51,9 @@ module packet (
   assign frame_n  = frame_sync[1];
 
   // AMPLIFIER SETTLING
-  logic [5:0] settle_count;
+  // SETTLE1 falls 60 clocks after the release, once the detector's gate bias has charged (about
+  // 50 us at ss_cold), SETTLE2 10 clocks later, and start bits are looked for 10 clocks after that.
+  logic [6:0] settle_count;
   logic       listen;  // start bits are looked for
 
   always_ff @(posedge clk or negedge enable_n)
@@ -61,10 +63,10 @@ module packet (
       settle2      <= 1'b1;
       listen       <= 1'b0;
     end else if (!listen) begin
-      settle_count <= settle_count + 6'd1;
-      if (settle_count == 6'd19) settle1 <= 1'b0;
-      if (settle_count == 6'd29) settle2 <= 1'b0;
-      if (settle_count == 6'd39) listen <= 1'b1;
+      settle_count <= settle_count + 7'd1;
+      if (settle_count == 7'd59) settle1 <= 1'b0;
+      if (settle_count == 7'd69) settle2 <= 1'b0;
+      if (settle_count == 7'd79) listen <= 1'b1;
     end
 
   // LINE SYNCHRONISER

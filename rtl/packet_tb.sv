@@ -139,7 +139,7 @@ module packet_tb;
   endtask
 
   // RESET AND ENABLE RELEASE
-  // The settle outputs must fall 20 and 30 clocks after the two-flop synchroniser releases,
+  // The settle outputs must fall 60 and 70 clocks after the two-flop synchroniser releases,
   // counted here from the first clock edge after PGOOD or RXEN rises.
   task automatic expect_release();
     int edges = 0, settle1_edge = 0, settle2_edge = 0;
@@ -151,8 +151,8 @@ module packet_tb;
       if (settle2 !== 1'b1 && settle2_edge == 0) settle2_edge = edges;
     end
     check(settle1 === 1'b0 && settle2 === 1'b0, "SETTLE1 or SETTLE2 not low after release");
-    check(settle1_edge == 22, $sformatf("SETTLE1 fell on clock %0d after release, expected 22", settle1_edge));
-    check(settle2_edge == 32, $sformatf("SETTLE2 fell on clock %0d after release, expected 32", settle2_edge));
+    check(settle1_edge == 62, $sformatf("SETTLE1 fell on clock %0d after release, expected 62", settle1_edge));
+    check(settle2_edge == 72, $sformatf("SETTLE2 fell on clock %0d after release, expected 72", settle2_edge));
   endtask
 
   task automatic release_pgood();
