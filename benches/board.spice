@@ -9,14 +9,13 @@ vac src test dc 0 ac {drive}
 rsrc test a 50
 
 * MATCH
-* Tuned at tt with cells/envdet.spice on RXIN: a grid and then a Nelder-Mead search of .ac at 403.5 MHz
-* over lm and csh for the largest v(RXIN). With the detector's 100 kOhm gate bias RXIN sits 28.3 dB
-* above the matched-load voltage (rx_noise's match_db), within 0.1 dB of the best of a grid over lm
-* from 483 to 505 nH and csh from 0.5 to 6.2 pF, since the resistor lowers the tank's Q; the values
-* stand. The same values serve every corner. The inductor's Q of 40 is its series resistor.
-csh a 0 5.78p
-lm a loss 485.5n
-rloss loss b 30.77
+* Tuned at tt with cells/envdet.spice on RXIN, by a grid of .ac at 403.5 MHz over lm from 470 to
+* 505 nH and csh from 0.01 to 6.5 pF for the largest v(RXIN): 28.1 dB above the matched-load voltage.
+* The peak is flat in csh, within 0.2 dB from 0.01 to 6 pF once lm is retuned. The same values serve
+* every corner. The inductor's Q of 40 is its series resistor, 2 pi 403.5 MHz lm / 40.
+csh a 0 0.5p
+lm a loss 480n
+rloss loss b 30.42
 cblk b RXIN 22p $ DC block; with the on-chip 100 kOhm it sets the gate bias time constant, 2.2 us
 cpad RXIN 0 0.3p $ pad and ESD
 .ends board

@@ -26,14 +26,14 @@ xpacket env packet_n_af start={start}
 vstart tstart 0 {start}
 
 * The board match of benches/board.spice raises RXIN gain_db over the matched-load voltage at
-* 403.5 MHz: 28.34 dB at tt by the .ac of rx_noise, and 28.45 and 28.20 dB at ss_cold and ff_hot, so
-* the typical figure serves every corner to within 0.15 dB. Its tank has a loaded Q near 10, which the
+* 403.5 MHz: 28.09 dB at tt by the .ac of rx_noise, and 28.25 and 27.88 dB at ss_cold and ff_hot, so
+* the typical figure serves every corner to within 0.21 dB. Its tank has a loaded Q near 10, which the
 * trapezoidal rule detunes at the step that the whole chip can afford (the gate swing reads 60 % low at
 * 8 points a carrier cycle against a 10 ps step), so RXIN is driven here at that swing by a source
 * behind the board's DC block. The source's swing is 1.5 % higher than the gate's, the share that the
 * 0.33 pF at RXIN (0.3 pF of pad, and 30 fF of gate and wire by rx_noise's .ac) takes from 22 pF. cstep carries the carrier as a large charge, so the truncation error
 * bounds the step while the carrier is on and nowhere else.
-.param gain_db=28.34
+.param gain_db=28.09
 .param swing={sqrt(100*10**((pin_dbm - 30)/10)) * 10**(gain_db/20) * (22.33/22)}
 bcarrier drive 0 v = {swing}*v(env)*sin(2.535265e9*time)
 cstep drive 0 100n

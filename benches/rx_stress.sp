@@ -13,9 +13,9 @@ cout vout 0 100n
 * last 4 us are kept, once the detector has settled. RXIN is driven at the board's swing from a
 * source behind the board's 22 pF DC block and 0.3 pF pad, as in rx_packet: the board's tank, loaded
 * Q near 10, is detuned by the trapezoidal rule at any step that 30 us of carrier can afford. The
-* swing is the board's at tt, 28.34 dB over the matched-load voltage by rx_noise's .ac; it is
-* 0.14 dB lower at ff_hot, where the stress is highest, and 0.11 dB higher at ss_cold.
-.param gain_db=28.34
+* swing is the board's at tt, 28.09 dB over the matched-load voltage by rx_noise's .ac; the board
+* gives 0.21 dB less at ff_hot, where the rail and the stress are highest, and 0.16 dB more at ss_cold.
+.param gain_db=28.09
 .param swing={sqrt(100*10**((pin_dbm - 30)/10)) * 10**(gain_db/20) * (22.33/22)}
 venv env 0 pwl(0 0 12u 0 13u 1 43u 1 44u 0)
 bcarrier drive 0 v = {swing}*v(env)*sin(2.535265e9*time)
