@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was written, by readers who had only the requirements
-and the plan. A second reading of the plan later added three cases (S1 to S3), and the review of
-the first landing added three more (L1 to L3). Each finding below
+and the plan. A second reading of the plan later added three cases (S1 to S3), and the reviews of
+the landings added six more (L1 to L6). Each finding below
 gives the failing case, its severity, the fix that the design carries, and the bench that covers it.
 Every bench named here runs in ``signoff run signoff/cumora.toml`` at tt, ss_cold and ff_hot, with
 the rectifier, limiter, trim divider and bias simulated from their extracted layouts and the other
@@ -128,3 +128,111 @@ figures are in the README's results table and the datasheet.
        several runs), a comment beside the measure names the waveform and the window. Every deck
        in benches/ was read for this.
      - every bench
+   * - L4
+     - The four layout scripts spoke three vocabularies. rectifier.py and trimdiv.py carried their
+       own layer tables and cut, contact and ring helpers, while limiter.py and bias.py shared
+       layout/shapes.py.
+     - moderate
+     - Every script draws from the one layer table and the one set of helpers in layout/shapes.py,
+       in micrometres on the 5 nm grid. What stays in a block script is special to that block.
+     - KLayout's XOR of the GDS before and after, flattened, on every layer of all four blocks:
+       empty (21, 23, 17 and 23 layers), labels equal, and the merged extractions byte-identical;
+       DRC and LVS in each block's configuration
+   * - L5
+     - A newcomer's ``python3 -m pytest`` in a clean clone printed "1 skipped", because the
+       compiled model's test skipped when build/model/cumora.osdi was missing.
+     - serious
+     - The test compiles model/cumora.va with OpenVAF into its own folder first, and fails with
+       OpenVAF's output, or with a message when OpenVAF is not on PATH. Nothing is skipped.
+     - tests/test_model.py (test_compiled_model_draws_what_the_fit_computes)
+   * - L6
+     - signoff/pending listed nothing of the receiver, and the README said that the macro had no
+       logic.
+     - moderate
+     - signoff/pending lists every unbuilt part of the receiver under a key with no colon (its
+       model, drawn blocks, crossings, the logic's flow, fault, threshold control and current, and
+       the datasheet), and the README describes the packet logic.
+     - signoff/pending as printed by .ci/run; README
+
+Wake-up receiver
+----------------
+
+The receiver's plan was reviewed in the same way before any of its circuits were written. Its
+rows are in ``signoff/receiver.toml``, whose corners put VOUT at 1.8, 1.746 and 1.854 V, and every
+receiver block is a schematic with estimated wire loads. The whole-chip benches add the power path
+with its drawn blocks extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The board's series inductor grounds RXIN at DC, so a bias fed onto RXIN leaves the detector
+       without an operating point. The match gives up to 27 dB, so a drain on VOUT sees 2.15 V at
+       -20 dBm and ff_hot.
+     - serious
+     - The board match ends in a DC-blocking capacitor, and the detector's gate is biased from the
+       replica's gate through res_xhigh_po on chip: 100 kOhm, not the few MOhm of the review, since
+       with the 22 pF block a larger value let each carrier burst's tail reach the next bits
+       (Design failures, "Tail after each carrier burst"). The detector's p-well is tied to its
+       source, so its gate faces only the source and VOUT.
+     - rx_packet at -50 and -20 dBm (rx_typical, rx, rx_overload); rx_stress at -20 dBm on every
+       corner (rx_overload_stress)
+   * - W2
+     - Two AC-coupled stages at 200 Hz droop 20 % over the nine carrier-on bits of a 0x00 byte, and
+       the detector's offset step at enable keeps the slicer tripped for a millisecond.
+     - serious
+     - Each bbamp stage's high-pass corner is at most 20 Hz at ff_hot. SETTLE1 and SETTLE2 close
+       switches across the pseudo-resistors in reset and while RXEN is low, open 10 us apart, and
+       framing starts only after both are open. SETTLE1 falls 62 clocks after the release, once
+       the detector's gate bias has charged (Design failures, "False frame while the detector's
+       gate bias charged"). The sensitivity is read on the last carrier-on bit
+       of a 0x00 packet.
+     - rx_noise (sensitivity, with the swing on the last carrier-on bit of N, 0x00, 0x4E);
+       bbamp_loop (hp1_hz, hp2_hz); rx_enable at events 0 and 1 (rx_quiet); the logic testbench's
+       settle cases
+   * - W3
+     - Offsets of 4 to 5 mV sigma at the slicer against a threshold of 6 sigma make half of the
+       parts frame noise hundreds of times an hour.
+     - serious
+     - The default code (8) sits near 7.5 sigma, and the slicer and second stage are sized for
+       about 1 mV of offset sigma. The automatic threshold control is later work.
+     - rx_noise over 30 fixed-seed samples (false_frames_mc), and at every corner (false_frames)
+   * - W4
+     - A carrier gap after an identifier stops CLK, so the byte timeout cannot count and the next
+       packet N, 0x9C, 0xEA writes 78.
+     - serious
+     - clkregen drives CARRIER low after about five missing cycles, which clears the framing and
+       the partial packet asynchronously and leaves the registers alone.
+     - logic testbench (carrier gap: 156 written, never 78); carrier_stop (carrier_low)
+   * - W5
+     - A 17-bit test packet holds 1.4 million steps of carrier, 39 to 116 CPU minutes a corner.
+     - serious
+     - Test packet N, 0xAF, 0xFD with ten carrier-on bits; the receiver's configuration starts
+       first in CI. The cost is measured and stated in the README.
+     - CI's bench run times (rx_packet)
+   * - W6
+     - With RXEN low and the carrier on, clkregen and the logic still draw current.
+     - moderate
+     - RXEN holds RXD idle and clears the framing. The 0.1 uA row is taken with the carrier off at
+       tt, and the fast hot figure is reported.
+     - rx_current (rx_current_off, and rx_current_off_hot as a stretch row)
+   * - W7
+     - Independent samples understate the false-frame rate. Rice's rate for two poles at 150 kHz
+       crosses 6 sigma about 8 times an hour.
+     - moderate
+     - The false-frame figure is Rice's rate of upward crossings of the threshold for the
+       simulated noise spectrum, each counted as a frame, and the start bit is confirmed at its
+       centre.
+     - rx_noise (false_per_hour)
+   * - W8
+     - With one clock of edge quantization, back-to-back bytes fail once the bits are more than
+       about 3 % short.
+     - moderate
+     - The tolerance is stated as 3 %.
+     - logic testbench at 3 % long and 3 % short bit times, at eight clock phases

@@ -273,3 +273,86 @@ Wrapped phase read as margin
 Operating point lost in a saved-vector deck
   The carrier-loss bench read a node after ``op`` that its ``.save`` list did not hold, so the run
   failed. Every node that the control script reads is now saved.
+
+Wake-up receiver
+----------------
+
+Receiver current with RXEN low
+  In rx_current at tt the receiver still drew 0.25 uA from VOUT 200 us after RXEN fell with the
+  carrier off. rxbias had stopped, but the detector's gates sat on their gate-bias capacitors
+  (about 47 pF behind 2 MOhm at the time) and the followers stayed on for milliseconds. rxbias now
+  clamps each output to VSS while RXEN is low, so the gate bias drains within about 0.1 ms, and the
+  bench reads the current 1.5 ms after RXEN falls (0.6 nA at tt).
+
+Logic never reset in the whole-chip bench
+  The first whole-chip run started VOUT at 1.8 V, so PGOOD was high from the first time step. The
+  packet logic's asynchronous reset never saw an edge, its registers stayed unknown, and every
+  DIVIDER bit read 0.9 V (the bridges' level for an unknown). The bench now starts VOUT at 1.6 V,
+  below the PGOOD trip, as a real power-up does.
+
+XSPICE's trtol in the whole chip
+  ngspice lowers trtol from 7 to 1 for the whole circuit once a code model (the bridges, d_cosim)
+  is present. The first whole-chip runs then took 2.8 s of CPU for each microsecond without RF and
+  44 s for each microsecond with it, and did not finish in 45 minutes. The benches with the logic
+  keep the default with ``set xtrtol=7``, as the power path's own benches run.
+
+Board tank detuned by the trapezoidal rule
+  The board match and the chip's input form a tank with a loaded Q near 10. At the free step of a
+  transient (8 to 15 points a carrier cycle) the trapezoidal rule shifts its resonance by several
+  per cent, and the gate swing at -50 dBm read 9.0 mV against 22.7 mV with a 10 ps step (receiver
+  alone, tt). Gear integration damped it to 5.1 mV. A step of 0.1 ns over the whole packet would
+  cost hours with the power path, and ngspice has one maximum step for a whole run. The
+  whole-chip packet therefore drives RXIN at the board's swing from a source behind the 22 pF DC
+  block, with a large capacitor on that source so that the truncation error holds the step near
+  8 points a carrier cycle only while the carrier is on; the detector's output then lies within
+  4 % of the 10 ps run with the board. The sensitivity estimate drives RXIN the same way, its
+  source set from the board's gain at that corner by .ac; the overload stress keeps the real board
+  with a 25 ps step over its 4 us of carrier.
+
+No operating point or AC run before the logic
+  d_cosim's Icarus runs once per ngspice session. An ``ac`` analysis before the transient started
+  it, and the transient then stopped with "This VVP simulation has already run and can not be
+  reused". The benches with the logic run a single transient.
+
+Unknown levels in the input bridges
+  With different in_low and in_high, adc_bridge passes an unknown while CLK crosses between them,
+  and Icarus takes 0 to x and x to 1 as two rising edges. In the first cosimulation this moved
+  SETTLE2 two clocks early and gave a false ERROR. The bridges have one threshold, 0.9 V.
+
+Tail after each carrier burst
+  The first detector biased its gate through 1 MOhm, which with the board's 22 pF DC block holds a
+  time constant of 22 us, two bits. Each carrier-on bit moved the gate's DC level, and it came back
+  over the following bits, so the first stage saw a tail that added to the next bits. In a
+  receiver-only run at tt the -50 dBm packet then failed with framing errors. The gate bias is now
+  100 kOhm of res_xhigh_po, 2.2 us with the DC block, and the same run received the packet (DIVIDER
+  175, WAKE 9.0 us after the stop bit). The larger current noise of the smaller resistor is in the
+  sensitivity estimate. The sensitivity bench of the time subtracted the gate's drift as numerical,
+  which hid this tail; it now reads the swing as it is.
+
+Ringing read as stress in the clock regenerator
+  With the trapezoidal rule, clkregen's small inner nodes rang at each RFP edge, and the stress
+  figure of its bench read peaks that the circuit does not make. The clock benches integrate with
+  Gear (benches/clk_duty.sp).
+
+Slicer offset
+  The first slicer's pair and mirror gave an offset sigma of 5.3 mV, against the review's target
+  of about 1 mV. The pair is now 80 um2 of lvt devices in
+  weak inversion and the mirror three 20 um devices in series a side, in strong inversion, for about
+  1.1 mV.
+
+Common-mode ringing in the amplifier stages
+  The loads' gates made each stage's common-mode node slow, and its common-mode loop rang. Capacitors
+  now carry the output common mode straight to that node (cells/bbamp.spice), and differential
+  currents cancel there.
+
+False frame while the detector's gate bias charged
+  rx_enable gave one ERROR pulse at ss_cold, after RXEN rose and at power-up, and at ff_hot at
+  power-up. The detector's gate bias charges the board's 22 pF DC block and the replica's 22.3 pF
+  through 100 kOhm each, and the stack's 0.25 uA took 200 to 450 us to do it. The replica's MIM
+  capacitor follows the process and the board's capacitor does not, so while the charging current
+  flowed the two gates differed by that current times 100 kOhm times the share, 1.2 mV at ss_cold;
+  the followers turned on after SETTLE1 and SETTLE2 had opened, the amplifier passed the
+  difference, and the slicer held RXD low for 100 us. IDET is now 3 uA into a stack of twelve units,
+  which ends the charging within about 50 us of RXEN at ss_cold, and SETTLE1 falls 62 clocks after
+  the release instead of 22. In a receiver-only run at ss_cold the slicer's input then stayed within
+  0.12 mV after the release. The extra 2.75 uA is in rx_current.
