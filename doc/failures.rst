@@ -356,3 +356,20 @@ False frame while the detector's gate bias charged
   which ends the charging within about 50 us of RXEN at ss_cold, and SETTLE1 falls 62 clocks after
   the release instead of 22. In a receiver-only run at ss_cold the slicer's input then stayed within
   0.12 mV after the release. The extra 2.75 uA is in rx_current.
+
+Lone carrier-off bit lost at ss_cold (open)
+  At ss_cold the whole chip answers the -50 dBm packet with ERROR, and so does the receiver alone
+  with the logic. RXD falls 4.8 us after the carrier starts but rises 11.6 us after it stops
+  (8 us at tt): the detector's step of 3.3 mV drives the amplifier to about 600 mV, and after the
+  carrier stops the detector returns within 2 us while the amplifier falls through its 62 kHz
+  low-pass to the 49 mV threshold of ss_cold. The single carrier-off bit d6 of N (0x4E) then never
+  shows on RXD and the stop bit reads low. This is open in signoff/pending; a limited swing in the
+  second stage or a wider low-pass, with the threshold code moved to keep the false-frame rate,
+  comes with the receiver's corners.
+
+Time reversal in the logic's cosimulation (open)
+  In CI at commit 00fb67c the whole chip with the 8 V carrier stopped at 62 us with "time reversal
+  (6.1966711e-05->6.196670803e-05) in Icarus Shim VPI": ngspice's d_cosim handed Icarus a time
+  earlier than the one before. The same case had received the packet on the circuit before the
+  gate-bias change, and the same message was seen once before in an 8 V run. The row stands in
+  signoff/pending until a bench keeps the logic out of such steps.

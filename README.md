@@ -1,12 +1,16 @@
 # Cumora
 
 Cumora is a hard macro for the power-management chip of an inductively powered implant, on
-SKY130 with 5 V (g5v0d10v5) devices. It takes the 1 MHz carrier of a series-tuned receive coil,
-rectifies it into VDDR, holds VDDR below its limit with a trimmed shunt, and regulates a 1.8 V
-rail (VOUT) with a power-good flag. Its main figure is the rectifier's voltage conversion ratio at
-microamp quiescent current. The rectifier is a floating-body full-wave design: each diode-connected
-PMOS sits in an n-well tied to VDDR through its own resistor, so its body diode does not carry the
-charging current.
+SKY130. Its power path (5 V g5v0d10v5 devices) takes the 1 MHz carrier of a series-tuned receive
+coil, rectifies it into VDDR, holds VDDR below its limit with a trimmed shunt, and regulates a
+1.8 V rail (VOUT) with a power-good flag. Its main figure is the rectifier's voltage conversion
+ratio at microamp quiescent current. The rectifier is a floating-body full-wave design: each
+diode-connected PMOS sits in an n-well tied to VDDR through its own resistor, so its body diode
+does not carry the charging current.
+
+A 402 MHz OOK wake-up receiver of 1.8 V devices runs from VOUT. It detects the programmer's
+carrier on RXIN, amplifies and slices it into RXD, and packet logic clocked from the 1 MHz power
+carrier writes three stimulation parameters from the packets it receives.
 
 ```
  RFP ─┐                                   VDDR (220 nF ext.)
@@ -18,6 +22,13 @@ charging current.
                                         └──── ldo ── VOUT (100 nF ext.) ── load
                                               │  └─ ldodiv ── PGFB ── pgood ── PGOOD
                                               └──── FB ──┘
+
+ RXIN ── envdet ── ENVP/ENVN ── bbamp ── AMPP/AMPN ── slicer ── RXD ────────┐
+            │                     │  SETTLE1/2          │  THR[3:0]           │
+ RXEN ── rxbias ── IDET, IAMP, ISLC, ICLK ──────────────┘                     │
+ RFP ─────────────────── clkregen ── CLK (1 MHz), CARRIER ─────────── packet logic
+ PGOOD ─────────────────────────────────────────────────────────────── (reset)
+                                DIVIDER[7:0] REPETITION[7:0] DURATION[7:0] WAKE ERROR
 ```
 
 ## Pins
@@ -30,12 +41,47 @@ charging current.
 | VREF | input | 1.2 V | reference, drives gates only |
 | TRIM4..TRIM0 | input | VOUT logic | limiter trim code, static |
 | PGOOD | output | VOUT logic | high while VOUT is above about 95 % |
+| RXIN | input | 402 MHz | from the board's matching network, which ends in a DC-blocking capacitor; pad and ESD taken as 0.3 pF |
+| RXEN | input | VOUT logic | receiver enable, static; low turns the receiver's bias off, holds RXD idle and clears the framing |
+| CLK | output | VOUT logic | 1 MHz clock regenerated from RFP, running whenever the carrier is |
+| CARRIER | output | VOUT logic | high while the power carrier is present |
+| DIVIDER[7:0], REPETITION[7:0], DURATION[7:0] | output | VOUT logic | stimulation parameters |
+| WAKE, ERROR | output | VOUT logic | one clock high after an accepted or a rejected packet |
 | VSS | ground | | substrate and return |
 
-The macro has no logic. Its trim code arrives on static pins, set once by the production trim
-procedure, so no logic testbench, digital flow or logic fault applies. The datasheet,
-[doc/datasheet.rst](doc/datasheet.rst), gives the operating conditions, external parts, trim
-procedure, electrical characteristics, envelope model and curves.
+The trim code arrives on static pins, set once by the production trim procedure. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives the power path's operating conditions, external
+parts, trim procedure, electrical characteristics, envelope model and curves. The receiver's part
+of the datasheet is not written yet.
+
+## Packet logic
+
+rtl/packet.sv receives the programmer's packets from RXD and writes three stimulation parameters.
+It runs from CLK, the 1 MHz clock that clkregen regenerates from the power carrier, and PGOOD
+low is its reset. The programmer sends UART frames at 100 kb/s (a start bit, eight data bits
+with the least significant first, a stop bit), with the RF carrier on for a 0. A packet is an
+identifier, a value and a checksum equal to their sum modulo 256.
+
+| Register | Identifier | Reset value |
+|---|---|---|
+| DIVIDER[7:0] | N (0x4E) | 2 |
+| REPETITION[7:0] | R (0x52) | 100 |
+| DURATION[7:0] | D (0x44) | 10 |
+
+- RXD passes through two flops. A falling edge starts a frame, and the start bit is confirmed at its
+  centre. Each bit is the majority of three samples taken 5, 6 and 7 clocks into it, which holds
+  back-to-back bytes whose bit time is 3 % long or short.
+- A good packet writes its register and raises WAKE for one clock. A bad stop bit, a bad checksum
+  or an unknown identifier raises ERROR for one clock and writes nothing.
+- A byte that does not start within 200 clocks of the previous stop bit drops the partial packet.
+- CARRIER low or RXEN low clears the framing and the partial packet at once, and the registers keep
+  their values. CLK stops with the carrier, so without this a carrier gap after an identifier
+  would let the next packet's identifier be taken as its value.
+- PGOOD low resets everything. The reset is asserted at once and released through two flops.
+- SETTLE1 and SETTLE2 are high in reset and while RXEN is low, and close the switches that reset
+  the two amplifier stages. Once PGOOD and RXEN are high, SETTLE1 falls after 62 clocks, once the
+  detector's gate bias has charged, SETTLE2 10 clocks later, and framing starts 10 clocks after that.
+- THR[3:0] holds the slicer's default threshold code, 8.
 
 ## Results
 
@@ -83,6 +129,60 @@ runs, with that of the transistors (see the datasheet). The ratio bench reads VD
 fully settled, so its ratio is about 0.5 % low (0.766 settled at tt in the model bench).
 ngspice drops the temperature coefficient of res_xhigh_po, so the trim divider's drift is not
 simulated. Both of its strings are of that material, so its ratio does not move to first order.
+
+### Wake-up receiver
+
+The receiver's figures come from one run of `signoff run signoff/receiver.toml` in .ci/run on a
+fresh clone at commit 00fb67c on 2026-12-21. It ended in SIGNOFF FAIL, because the 8 V case stopped
+with an error of ngspice's d_cosim that was not yet in `signoff/pending`; every other row that it
+did not meet, and every part of the receiver not built yet, stands there. Its corners
+put VOUT at 1.8 V (tt), 1.746 V (ss_cold) and 1.854 V (ff_hot). Every receiver block is a
+schematic with estimated wire loads ("schematic" below). "Whole chip" means the link at the 4.0 V
+input peak with 2 mA on VOUT, the power path with its rectifier, limiter, trim divider and bias
+extracted, the receiver's schematics, and rtl/packet.sv in Icarus through d_cosim, with the
+logic's first sky130_fd_sc_hd cells loading RXD, CLK and CARRIER. "Estimate" marks figures built
+from .noise, since ngspice's devices make no noise in a transient.
+
+| Figure | Specification | tt | Worst of the corners | Netlist |
+|---|---|---|---|---|
+| N packet of 0xAF received and written, -50 dBm, typical (rx_typical) | received | received, WAKE 9.02 us | | whole chip |
+| The same at every corner (rx) | received | received, WAKE 9.02 us | missed at ss_cold (one ERROR, open); received at ff_hot | whole chip |
+| WAKE after the middle of the checksum's stop bit, -50 dBm | at most 30 us | 9.02 us | 9.02 us (ff_hot); none at ss_cold | whole chip |
+| Packet received at -20 dBm (rx_overload) | received | received, WAKE 8.02 us | tt only in CI | whole chip |
+| Packet received at -50 dBm with the 8 V carrier and the limiter shunting (rx_clamp) | received | no figure: ngspice stopped at 62 us with d_cosim's time-reversal error (open) | tt only in CI | whole chip |
+| Sensitivity at a bit error rate of 1e-3, default code | at most -50 dBm | -58.5 dBm | -56.7 dBm (ff_hot) | estimate, schematic |
+| False frames from noise, default code | at most 1 an hour | 1.5e-7 | 7.5e-6 (ss_cold) | estimate, schematic |
+| False frames from noise, 30 mismatch samples at tt | at most 1 an hour | at most 2.4e-6 | | estimate, schematic |
+| Largest voltage across a 1.8 V device of the receiver, -20 dBm, rail at vdd | at most 1.95 V | 1.80 V | 1.85 V (ff_hot) | schematic |
+| Largest voltage across a 1.8 V device of clkregen, VDDR 2.2 and 4.0 V, and 8 V carrier | at most 1.95 V | 1.84 V | 1.88 V (ss_cold) | schematic, extracted core |
+| Receiver current, RXEN high, CLK running (packet logic not included) | at most 15 uA | 9.26 uA | 11.9 uA (ff_hot) | schematic |
+| Receiver current, RXEN low, carrier off | at most 0.1 uA at tt | 0.8 nA | 50 nA (ff_hot) (reported) | schematic |
+| ERROR or WAKE pulses when RXEN rises and at power-up | none | none | none | whole chip |
+| CARRIER low after the carrier stops | at most 10 us | 4.8 us | 6.7 us (ss_cold) | schematic, extracted core |
+| CLK duty cycle, VDDR 2.2 and 4.0 V | 30 to 70 % | 53.3 to 58.8 % | 52.5 to 61.0 % | schematic, extracted core |
+| CLK duty cycle, 8 V carrier | 30 to 70 % | 62.7 % | 65.0 % (ss_cold) | schematic, extracted core |
+| Bias within 10 % after RXEN rises, and after 1 us and 1 ms rail ramps | at most 20 us | 1.2 us | 1.6 us (ss_cold) | schematic |
+| Phase margin of the worse amplifier stage | at least 45 deg | 110 deg | 110 deg | schematic |
+| Checks failed by the packet logic's testbench, and outputs unknown after reset | 0 and 0 | 0 and 0 | | Icarus |
+
+The packet is an identifier N, the value 0xAF and the checksum 0xFD, sent from 50 Ohm through the
+board match of benches/board.spice (series inductor of Q 40, shunt capacitor, 22 pF DC block,
+0.3 pF of pad), which is tuned at tt and held at every corner; its carrier is keyed with 1 us
+edges. The match's tank is detuned by the trapezoidal rule at the step that the whole chip can
+afford, so the whole-chip benches drive RXIN at the swing that the match gives (28.09 dB over the
+matched-load voltage at tt by the .ac of rx_noise) from a source behind the same DC block. The
+sensitivity is read on the last carrier-on bit of a 0x00 packet, where the two high-pass stages
+have drooped most, against the threshold plus 3.1 sigma of the noise (a bit error rate of 1e-3);
+the false-frame rate is Rice's rate of upward crossings of the threshold. The receiver current
+does not yet hold the packet logic's own current, which needs the flow's gate-level netlist.
+
+Cost of the whole-chip packet (W5 of the review): in that CI run rx_packet at -50 dBm took 532 to 537 thousand time
+points a corner, about 320 thousand of them in the 100 us of carrier (ten carrier-on bits at about
+8 points a carrier cycle), and ngspice counted 3093 to 3259 s of analysis time a corner, 52 to 54
+CPU minutes or about 6 ms a time point, with up to eighteen runs sharing the eight cores while the
+power path's configurations ran. The -20 dBm case took 625 thousand points and 3982 s. An earlier
+cut of the same bench took 1888 s for 536 thousand points with the machine less loaded, 3.5 ms a
+time point. The five whole-chip packets start first and set CI's time.
 
 ### Drawn blocks
 
@@ -133,7 +233,8 @@ at ff_hot.
 ## Set-up and use
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice,
-Magic, Netgen, OpenVAF, KLayout's Python module, Python 3 and the SKY130 PDK under `PDK_ROOT`. The
+Magic, Netgen, OpenVAF, Icarus Verilog (iverilog and vvp, which ngspice's d_cosim runs), KLayout's
+Python module, Python 3 and the SKY130 PDK under `PDK_ROOT`. The
 Python packages are in requirements.txt: numpy, pytest, spicelib (which reads the ngspice raw files)
 and matplotlib (the plots). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure is on the list of open items in `signoff/pending`, which CI prints.
@@ -141,13 +242,16 @@ means that every failure is on the list of open items in `signoff/pending`, whic
 Two commands do the whole set-up on a new machine:
 
 ```
-make typical    # installs the Python packages, draws and extracts the layouts, runs the whole macro at typical
-make test       # installs the Python packages, compiles the model, runs pytest, draws the layouts, then signoff run on each configuration
+make typical    # installs the Python packages, draws and extracts the layouts, builds the logic, runs the power-up and a packet received by the whole chip at typical
+make test       # installs the Python packages, compiles the model, builds the logic, draws the layouts, then runs pytest and signoff run on each configuration
 ```
 
 .ci/run installs make and rsync, checks for the tools above and runs `make test`. On a fresh clone
-at commit 24a340a it took 17.5 minutes on eight cores (104 CPU minutes), of which the model bench,
-about 10 minutes a corner, was the longest single run.
+at commit 00fb67c it took 69.5 minutes on eight cores, far over the half hour that CI is meant to
+take: the receiver's whole-chip packets take 55 to 66 minutes of wall time each under that load.
+That run ended in SIGNOFF PASS for cumora, limiter, rectifier and trimdiv and in SIGNOFF FAIL for the
+receiver, because the 8 V case (rx_clamp) stopped with d_cosim's time-reversal error, which was not
+yet in signoff/pending; the row is listed there since, and CI has not been run again on it.
 
 `signoff sim signoff/cumora.toml BENCH --corner tt` runs one bench while designing. `make layout`
 writes build/gds/ and the merged netlists in build/netlist/, and `make model` compiles the envelope
@@ -160,7 +264,8 @@ curves, which `make plots` then draws into doc/ with the layout pictures.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one subcircuit per block, and cumora.spice, which wires them |
+| cells/ | one subcircuit per block, cumora.spice, which wires the power path, and receiver.spice, which wires the receiver |
+| rtl/ | the packet logic in SystemVerilog and its self-checking Icarus testbench |
 | layout/ | one klayout.db script per drawn block, and their shared shape helpers |
 | model/ | the envelope Verilog-A model |
 | benches/ | ngspice testbenches, one per group of figures |
