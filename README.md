@@ -248,7 +248,7 @@ make test       # installs the Python packages, compiles the model, builds the l
 
 .ci/run installs make and rsync, checks for the tools above and runs `make test`. On a fresh clone
 at commit 00fb67c it took 69.5 minutes on eight cores, far over the half hour that CI is meant to
-take: the receiver's whole-chip packets take 55 to 66 minutes of wall time each under that load.
+take: the receiver's whole-chip packets took 52 to 66 minutes of wall time each under that load.
 That run ended in SIGNOFF PASS for cumora, limiter, rectifier and trimdiv and in SIGNOFF FAIL for the
 receiver, because the 8 V case (rx_clamp) stopped with d_cosim's time-reversal error, which was not
 yet in signoff/pending; the row is listed there since, and CI has not been run again on it.
