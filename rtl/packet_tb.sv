@@ -155,6 +155,18 @@ module packet_tb;
     check(settle2_edge == 72, $sformatf("SETTLE2 fell on clock %0d after release, expected 72", settle2_edge));
   endtask
 
+  // The line falls the given number of clocks after SETTLE2 and stays low for 12 bits; a frame is
+  // seen, and ends in ERROR, only if framing was already open.
+  task automatic line_low_after_settle(input int clocks, input int errors);
+    repeat (clocks) @(posedge clk);
+    #207;
+    rxd = 1'b0;
+    #120000;
+    rxd = 1'b1;
+    #150000;
+    expect_pulses(0, errors);
+  endtask
+
   task automatic release_pgood();
     @(negedge clk);
     pgood = 1'b1;
@@ -356,13 +368,7 @@ module packet_tb;
     expect_pulses(0, 0);
 
     open_case("settle_window");
-    repeat (5) @(posedge clk);
-    #207;
-    rxd = 1'b0;
-    #120000;
-    rxd = 1'b1;
-    #150000;
-    expect_pulses(0, 0);
+    line_low_after_settle(5, 0);
     align();
     send_packet(R, 8'h5A);
     #20000;
@@ -390,13 +396,7 @@ module packet_tb;
     expect_pulses(0, 0);
 
     open_case("framing_open");
-    repeat (15) @(posedge clk);
-    #207;
-    rxd = 1'b0;
-    #120000;
-    rxd = 1'b1;
-    #150000;
-    expect_pulses(0, 1);
+    line_low_after_settle(15, 1);
     align();
     send_packet(D, 8'h77);
     #20000;
