@@ -371,5 +371,6 @@ Time reversal in the logic's cosimulation (open)
   In CI at commit 00fb67c the whole chip with the 8 V carrier stopped at 62 us with "time reversal
   (6.1966711e-05->6.196670803e-05) in Icarus Shim VPI": ngspice's d_cosim handed Icarus a time
   earlier than the one before. The same case had received the packet on the circuit before the
-  gate-bias change, and the same message was seen once before in an 8 V run. The row stands in
+  gate-bias change, and the same message was seen once before in an 8 V run. A rerun of the case
+  alone with signoff sim stopped with the same two times, so the miss repeats. The row stands in
   signoff/pending until a bench keeps the logic out of such steps.

@@ -251,7 +251,8 @@ at commit 00fb67c it took 69.5 minutes on eight cores, far over the half hour th
 take: the receiver's whole-chip packets took 52 to 66 minutes of wall time each under that load.
 That run ended in SIGNOFF PASS for cumora, limiter, rectifier and trimdiv and in SIGNOFF FAIL for the
 receiver, because the 8 V case (rx_clamp) stopped with d_cosim's time-reversal error, which was not
-yet in signoff/pending; the row is listed there since, and CI has not been run again on it.
+yet in signoff/pending; the row is listed there since (a rerun of that case alone stopped at the
+same two times), and CI has not been run again on it.
 
 `signoff sim signoff/cumora.toml BENCH --corner tt` runs one bench while designing. `make layout`
 writes build/gds/ and the merged netlists in build/netlist/, and `make model` compiles the envelope
