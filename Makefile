@@ -4,6 +4,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/shapes.py,$(wildcard layout/*.py)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,rectifier limiter trimdiv bias)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTEST = $(PYTHON) -m pytest -q tests
 
 .PHONY: setup typical test pytest model rtl layout curves plots signoff crossings burst lock clean
 
@@ -59,13 +60,13 @@ test: setup model rtl layout
 	$(MAKE) --no-print-directory signoff WITH_PYTEST=1
 
 pytest: model
-	$(PYTHON) -m pytest -q tests
+	$(PYTEST)
 
 signoff: rtl layout
 	@mkdir -p build
 	@$(SIGNOFF) run signoff/receiver.toml > build/receiver.log 2>&1 & receiver=$$!; \
 	status=0; \
-	$(if $(WITH_PYTEST),$(PYTHON) -m pytest -q tests || status=1;) \
+	$(if $(WITH_PYTEST),$(PYTEST) || status=1;) \
 	for config in $(filter-out signoff/receiver.toml,$(CONFIGS)); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
