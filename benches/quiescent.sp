@@ -23,5 +23,12 @@ tran 100n 400u 0 1u
 meas tran isup avg i(vsup) from=300u to=400u
 let iq_ua = -isup * 1e6
 echo "iq_ua = $&iq_ua"
+* VOUT's change over the window, and the current that it takes from the supply into cout
+meas tran vout_from find v(vout) at=300u
+meas tran vout_to find v(vout) at=400u
+let dvout_uv = (vout_to - vout_from) * 1e6
+let icout_pct = 100 * abs(@cout[capacitance] * (vout_to - vout_from) / 100u) / -isup
+echo "dvout_uv = $&dvout_uv"
+echo "icout_pct = $&icout_pct"
 .endc
 .end
