@@ -18,14 +18,15 @@ cout vout 0 100n
 .save v(vddr) v(vout) i(vsup)
 .control
 set num_threads=1
-tran 100n 400u 0 1u
-* supply current averaged over the last 100 us, once the soft start and the limiter have settled
-meas tran isup avg i(vsup) from=300u to=400u
+tran 100n 2m 0 1u
+* supply current averaged over the last 100 us; VOUT settles on its 100 nF within about 1.5 ms, and
+* before then the capacitor's charging current adds to the reading (row iq_settled)
+meas tran isup avg i(vsup) from=1.9m to=2m
 let iq_ua = -isup * 1e6
 echo "iq_ua = $&iq_ua"
 * VOUT's change over the window, and the current that it takes from the supply into cout
-meas tran vout_from find v(vout) at=300u
-meas tran vout_to find v(vout) at=400u
+meas tran vout_from find v(vout) at=1.9m
+meas tran vout_to find v(vout) at=2m
 let dvout_uv = (vout_to - vout_from) * 1e6
 let icout_pct = 100 * abs(@cout[capacitance] * (vout_to - vout_from) / 100u) / -isup
 echo "dvout_uv = $&dvout_uv"
