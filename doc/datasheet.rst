@@ -259,10 +259,10 @@ schematics, "extracted bias" the same for a bench that holds only the bias of th
    * - Quiescent current
      - VDDR 3.3 V, carrier off, no load
      - at most 15 uA (stretch 10 uA)
-     - 13.9 uA
+     - 12.24 uA
      -
      - extracted core
-     - A
+     - E
    * - VOUT after power-up
      - 4.0 V input peak, 2 mA
      - 1.746 to 1.854 V
@@ -369,6 +369,8 @@ The runs:
   clone at commit 24a340a, SIGNOFF PASS each.
 - C: ``make curves`` at commit 24a340a.
 - D: ``make burst`` at commit 24a340a, recorded in burst.rst.
+- E: ``signoff sim signoff/cumora.toml quiescent --corner tt`` on 2026-12-22 at commit 8ba5333,
+  which averages the supply current from 1.9 to 2.0 ms, once VOUT has settled on its 100 nF.
 
 The ratio bench reads VDDR 130 to 150 us after a start near the steady state, before it has fully
 settled, so its ratio is about 0.5 % low. The model bench waits until VDDR drifts less than 2 mV

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was written, by readers who had only the requirements
 and the plan. A second reading of the plan later added three cases (S1 to S3), and the reviews of
-the landings added six more (L1 to L6). Each finding below
+the landings added seven more (L1 to L7). Each finding below
 gives the failing case, its severity, the fix that the design carries, and the bench that covers it.
 Every bench named here runs in ``signoff run signoff/cumora.toml`` at tt, ss_cold and ff_hot, with
 the rectifier, limiter, trim divider and bias simulated from their extracted layouts and the other
@@ -153,6 +153,12 @@ figures are in the README's results table and the datasheet.
        model, drawn blocks, crossings, the logic's flow, fault, threshold control and current, and
        the datasheet), and the README describes the packet logic.
      - signoff/pending as printed by .ci/run; README
+   * - L7
+     - The quiescent bench averaged the supply from 300 to 400 us, while VOUT still charged its
+       100 nF.
+     - moderate
+     - Window moved to 1.9 to 2.0 ms; the bench prints VOUT's change over it.
+     - quiescent at tt (iq_settled)
 
 Wake-up receiver
 ----------------

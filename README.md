@@ -85,10 +85,13 @@ identifier, a value and a checksum equal to their sum modulo 256.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/cumora.toml` on 2026-12-20 at
-commit 24a340a, which ended in SIGNOFF PASS. The rectifier, limiter, trim divider and bias are simulated from their extracted
-layouts (capacitance only, parallel fingers merged), and the LDO, LDO divider and power-good
-comparator from their schematics with junction areas and estimated wire loads. Rows marked
+Every figure below but the quiescent current comes from one run of `signoff run
+signoff/cumora.toml` on 2026-12-20 at commit 24a340a, which ended in SIGNOFF PASS. The quiescent
+current comes from `signoff sim signoff/cumora.toml quiescent --corner tt` on 2026-12-22 at commit
+8ba5333, averaged from 1.9 to 2.0 ms once VOUT has settled on its 100 nF. The rectifier, limiter,
+trim divider and bias are simulated from their extracted layouts (capacitance only, parallel
+fingers merged), and the LDO, LDO divider and power-good comparator from their schematics with
+junction areas and estimated wire loads. Rows marked
 "schematic" in the last column use no drawn block. Corners are tt (27 C), ss_cold (ss, high R
 and C, -20 C) and ff_hot (ff, low R and C, 85 C). Rows with samples use 30 fixed-seed mismatch
 samples at tt.
@@ -104,7 +107,7 @@ samples at tt.
 | Untrimmed threshold at code 16, mean and 3 sigma | reported | 3.671 V +/- 41 mV | | extracted |
 | LDO output, VDDR 2.2 to 4.0 V, 0 to 2 mA | 1.746 to 1.854 V | 1.778 to 1.819 V | 1.775 to 1.829 V | extracted bias |
 | LDO output, same sweep, mismatch | 1.746 to 1.854 V | 1.766 to 1.829 V | | extracted bias |
-| Quiescent current, 3.3 V, carrier off | at most 15 uA (stretch 10 uA) | 13.9 uA | | extracted core |
+| Quiescent current, 3.3 V, carrier off | at most 15 uA (stretch 10 uA) | 12.24 uA | | extracted core |
 | VOUT after power-up, 4.0 V input peak, 2 mA | 1.746 to 1.854 V | 1.781 V | 1.776 V (ss_cold) | extracted core |
 | Ready time from carrier start, 2 mA | at most 200 us | 131 us | 165 us (ss_cold) | extracted core |
 | Ready time, no load, typical and 8 V carrier | at most 200 us | 118 us | 148 us (ss_cold) | extracted core |
