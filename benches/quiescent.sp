@@ -19,16 +19,20 @@ cout vout 0 100n
 .control
 set num_threads=1
 tran 100n 2m 0 1u
-* supply current averaged over the last 100 us; VOUT settles on its 100 nF within about 1.5 ms, and
-* before then the capacitor's charging current adds to the reading (row iq_settled)
-meas tran isup avg i(vsup) from=1.9m to=2m
+
+* QUIESCENT CURRENT
+* The window closes the 2 ms run, because VOUT charges its 100 nF for about 1.5 ms after power-up.
+let t_from = 1.9m
+let t_to = 2m
+meas tran isup avg i(vsup) from=$&t_from to=$&t_to
 let iq_ua = -isup * 1e6
 echo "iq_ua = $&iq_ua"
-* VOUT's change over the window, and the current that it takes from the supply into cout
-meas tran vout_from find v(vout) at=1.9m
-meas tran vout_to find v(vout) at=2m
+
+* OUTPUT CAPACITOR'S SHARE
+meas tran vout_from find v(vout) at=$&t_from
+meas tran vout_to find v(vout) at=$&t_to
 let dvout_uv = (vout_to - vout_from) * 1e6
-let icout_pct = 100 * abs(@cout[capacitance] * (vout_to - vout_from) / 100u) / -isup
+let icout_pct = 100 * abs(@cout[capacitance] * (vout_to - vout_from) / (t_to - t_from)) / -isup
 echo "dvout_uv = $&dvout_uv"
 echo "icout_pct = $&icout_pct"
 .endc
