@@ -55,7 +55,12 @@ build/netlist/%.spice: build/gds/%.gds cells/%.spice $$(EXTRACT_CONFIG) cumora/e
 # TESTS AND SIGN-OFF
 # The receiver's configuration starts first, in the background, once the layouts and the logic are
 # built, because its whole-chip packets are the longest runs; pytest and the other configurations
-# run beside it. Its log is printed once the others are done.
+# run beside it. Its log is printed once the others are done. The two share the cores, a quarter
+# to the others, so that no more simulations run at once than there are cores.
+CORES := $(shell nproc)
+OTHER_CORES := $(shell echo $$(( $(CORES) / 4 > 1 ? $(CORES) / 4 : 1 )))
+RECEIVER_CORES := $(shell echo $$(( $(CORES) - $(OTHER_CORES) > 1 ? $(CORES) - $(OTHER_CORES) : 1 )))
+
 test: setup model rtl layout
 	$(MAKE) --no-print-directory signoff WITH_PYTEST=1
 
@@ -64,12 +69,12 @@ pytest: model
 
 signoff: rtl layout
 	@mkdir -p build
-	@$(SIGNOFF) run signoff/receiver.toml > build/receiver.log 2>&1 & receiver=$$!; \
+	@$(SIGNOFF) run -j $(RECEIVER_CORES) signoff/receiver.toml > build/receiver.log 2>&1 & receiver=$$!; \
 	status=0; \
 	$(if $(WITH_PYTEST),$(PYTEST) || status=1;) \
 	for config in $(filter-out signoff/receiver.toml,$(CONFIGS)); do \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  $(SIGNOFF) run -j $(OTHER_CORES) $$config || status=1; \
 	done; \
 	wait $$receiver || status=1; \
 	echo "== $(SIGNOFF) run signoff/receiver.toml"; \
