@@ -368,9 +368,10 @@ Lone carrier-off bit lost at ss_cold (open)
   comes with the receiver's corners.
 
 Time reversal in the logic's cosimulation (open)
-  In CI at commit 00fb67c the whole chip with the 8 V carrier stopped at 62 us with "time reversal
-  (6.1966711e-05->6.196670803e-05) in Icarus Shim VPI": ngspice's d_cosim handed Icarus a time
-  earlier than the one before. The same case had received the packet on the circuit before the
-  gate-bias change, and the same message was seen once before in an 8 V run. A rerun of the case
-  alone with signoff sim stopped with the same two times, so the miss repeats. The row stands in
-  signoff/pending until a bench keeps the logic out of such steps.
+  In CI at commit 00fb67c the whole chip with the 8 V carrier printed "time reversal
+  (6.1966711e-05->6.196670803e-05) in Icarus Shim VPI" at 62 us: ngspice's d_cosim handed Icarus
+  a time earlier than the one before, after ngspice rejected a step that the logic had already
+  taken. signoff refuses a run whose log holds an error. The run goes on to its end, and in CI at
+  de2802e it printed the same two times and then received = 1 with WAKE 8.97 us, a figure that is
+  not taken because the logic could not take back the step. The row stands in signoff/pending
+  until a bench keeps the logic out of such steps.

@@ -136,9 +136,10 @@ simulated. Both of its strings are of that material, so its ratio does not move 
 ### Wake-up receiver
 
 The receiver's figures come from one run of `signoff run signoff/receiver.toml` in .ci/run on a
-fresh clone at commit 00fb67c on 2026-12-21. It ended in SIGNOFF FAIL, because the 8 V case stopped
-with an error of ngspice's d_cosim that was not yet in `signoff/pending`; every other row that it
-did not meet, and every part of the receiver not built yet, stands there. Its corners
+fresh clone at commit 00fb67c on 2026-12-21. It ended in SIGNOFF FAIL, because ngspice's d_cosim
+printed an error in the 8 V case, which voids that run, and the row was not yet in
+`signoff/pending`. Every other row that it did not meet, and every part of the receiver not built
+yet, stands there. Its corners
 put VOUT at 1.8 V (tt), 1.746 V (ss_cold) and 1.854 V (ff_hot). Every receiver block is a
 schematic with estimated wire loads ("schematic" below). "Whole chip" means the link at the 4.0 V
 input peak with 2 mA on VOUT, the power path with its rectifier, limiter, trim divider and bias
@@ -152,7 +153,7 @@ from .noise, since ngspice's devices make no noise in a transient.
 | The same at every corner (rx) | received | received, WAKE 9.02 us | missed at ss_cold (one ERROR, open); received at ff_hot | whole chip |
 | WAKE after the middle of the checksum's stop bit, -50 dBm | at most 30 us | 9.02 us | 9.02 us (ff_hot); none at ss_cold | whole chip |
 | Packet received at -20 dBm (rx_overload) | received | received, WAKE 8.02 us | tt only in CI | whole chip |
-| Packet received at -50 dBm with the 8 V carrier and the limiter shunting (rx_clamp) | received | no figure: ngspice stopped at 62 us with d_cosim's time-reversal error (open) | tt only in CI | whole chip |
+| Packet received at -50 dBm with the 8 V carrier and the limiter shunting (rx_clamp) | received | no figure: d_cosim's time-reversal error at 62 us voids the run (open) | tt only in CI | whole chip |
 | Sensitivity at a bit error rate of 1e-3, default code | at most -50 dBm | -58.5 dBm | -56.7 dBm (ff_hot) | estimate, schematic |
 | False frames from noise, default code | at most 1 an hour | 1.5e-7 | 7.5e-6 (ss_cold) | estimate, schematic |
 | False frames from noise, 30 mismatch samples at tt | at most 1 an hour | at most 2.4e-6 | | estimate, schematic |
@@ -185,7 +186,9 @@ points a corner, about 320 thousand of them in the 100 us of carrier (ten carrie
 CPU minutes or about 6 ms a time point, with up to eighteen runs sharing the eight cores while the
 power path's configurations ran. The -20 dBm case took 625 thousand points and 3982 s. An earlier
 cut of the same bench took 1888 s for 536 thousand points with the machine less loaded, 3.5 ms a
-time point. The five whole-chip packets start first and set CI's time.
+time point. In CI at de2802e, with the receiver's configuration on six of the eight cores and no
+more runs than cores, the five took 1714 to 2191 s of analysis time. They start first and set CI's
+time.
 
 ### Drawn blocks
 
@@ -249,13 +252,12 @@ make typical    # installs the Python packages, draws and extracts the layouts, 
 make test       # installs the Python packages, compiles the model, builds the logic, draws the layouts, then runs pytest and signoff run on each configuration
 ```
 
-.ci/run installs make and rsync, checks for the tools above and runs `make test`. On a fresh clone
-at commit 00fb67c it took 69.5 minutes on eight cores, far over the half hour that CI is meant to
-take: the receiver's whole-chip packets took 52 to 66 minutes of wall time each under that load.
-That run ended in SIGNOFF PASS for cumora, limiter, rectifier and trimdiv and in SIGNOFF FAIL for the
-receiver, because the 8 V case (rx_clamp) stopped with d_cosim's time-reversal error, which was not
-yet in signoff/pending; the row is listed there since (a rerun of that case alone stopped at the
-same two times), and CI has not been run again on it.
+.ci/run installs make and rsync, checks for the tools above and runs `make test`, which gives the
+receiver's configuration three quarters of the cores and the others a quarter. On a fresh clone at
+commit de2802e it took 44.5 minutes on eight cores, over the half hour that CI is meant to take,
+because the receiver's whole-chip packets took 29 to 37 minutes each. That run ended in SIGNOFF
+PASS for cumora, limiter, rectifier and trimdiv and in SIGNOFF OPEN for the receiver, with every
+row that it did not meet in signoff/pending.
 
 `signoff sim signoff/cumora.toml BENCH --corner tt` runs one bench while designing. `make layout`
 writes build/gds/ and the merged netlists in build/netlist/, and `make model` compiles the envelope
